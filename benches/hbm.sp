@@ -57,6 +57,8 @@ meas tran shunt_peak_a max ishunt
 set wr_singlescale
 set wr_vecnames
 wrdata hbm_rail.txt v(vdd) i(vhbm)
-wrdata hbm_fingers.txt @n.xdut.xshunt.xf1.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf2.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf3.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf4.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf5.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf6.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf7.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf8.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf9.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf10.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf11.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf12.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf13.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf14.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf15.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf16.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf17.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf18.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf19.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf20.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf21.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf22.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf23.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf24.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf25.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf26.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf27.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf28.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf29.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf30.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf31.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf32.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf33.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf34.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf35.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf36.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf37.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf38.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf39.nsg13_hv_nmos[ids] @n.xdut.xshunt.xf40.nsg13_hv_nmos[ids]
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  wrdata hbm_finger{$finger}.txt @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+end
 .endc
 .end

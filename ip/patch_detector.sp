@@ -3,8 +3,9 @@
 .subckt patch_detector DET VDD VSS
 
 * window resistor
-* 0.5 um rhigh, 270 um long: about 800 kOhm at 1360 Ohm/sq
-XR VDD DET VSS rhigh w=0.5u l=270u
+* eight 0.5 x 33.2 um stripes of rhigh with 7 bends: about 800 kOhm at 1360 Ohm/sq,
+* folded to the height of the capacitor
+XR VDD DET VSS rhigh w=0.5u l=33.2u b=7
 
 * window capacitor
 * about 1,000 um2 of MIM: 1.5 pF, so RC is near 1.2 us

@@ -1,0 +1,58 @@
+PATCH fast rail edge with EN held low
+.include ../ip/patch_clamp.sp
+
+* clamp, EN driven low
+XDUT VDD 0 EN patch_clamp
+XWEN EN 0 cparasitic c=50f
+
+* EN driver
+* A tester driver of 1 kOhm output with 10 ns edges. It is already low when the
+* rail starts to rise, so none of its edges falls inside the run.
+VDRIVER DRIVER 0 0
+RDRIVER DRIVER EN 1k
+
+* supply edge
+VSUPPLY SOURCE 0 pwl(0 0 10n {vdd})
+RSUPPLY SOURCE VDD 100
+
+* EN current resolution
+* The default 1 uV node tolerance is 1 nA through the driver resistor, so it is tightened here.
+.options vntol=1e-9 method=gear
+
+.control
+save v(vdd) v(xdut.det) i(vdriver)
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+end
+tran 0.1n 20u 0 5n
+let ishunt = 0
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let ishunt = ishunt + @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+end
+
+* shunt release
+meas tran shunt_peak max ishunt
+let shunt_peak_ma = shunt_peak * 1e3
+echo "shunt_peak_ma = $&shunt_peak_ma"
+* A shunt that never reaches 1 uA was never on, and the when-measure would void the run.
+if shunt_peak > 1u
+  meas tran off when ishunt=1u fall=last
+  let off_ns = off * 1e9
+else
+  let off_ns = 0
+end
+echo "off_ns = $&off_ns"
+
+* detector recharge through the enable switch
+let lag = v(vdd) - v(xdut.det)
+meas tran recharge when lag=0.1 fall=1
+let recharge_ns = recharge * 1e9
+echo "recharge_ns = $&recharge_ns"
+
+* EN driver current once settled
+meas tran en_pull avg i(vdriver) from=15u to=20u
+let en_pull_na = en_pull * 1e9
+echo "en_pull_na = $&en_pull_na"
+
+.endc
+.end

@@ -1,0 +1,72 @@
+PATCH 2 kV HBM zap just after a power-down with EN held low
+.include ../ip/patch_clamp.sp
+
+* clamp
+XDUT VDD 0 EN patch_clamp
+XWEN EN 0 cparasitic c=50f
+
+* sequence
+* EN is held low through the slow power-up, released, and the rail is taken down
+* in 1 us before the zap. The wait runs from the rail reaching 0 V to the zap, and
+* the supply is disconnected during its first 10 ns.
+.param release=120u fall=121u fall_time=1u wait=20n
+.param down={fall+fall_time}
+.param zap={down+wait} stop={zap+2u}
+
+* bench switches
+.model relay sw vt=0.5 vh=0 ron=0.01 roff=1e15
+
+* supply, disconnected once the rail is down
+VSUPPLY SOURCE 0 pwl(0 0 100u {vdd} {fall} {vdd} {down} 0)
+RSUPPLY SOURCE SUPPLY 100
+SSUPPLY SUPPLY VDD SUPPLY_ON 0 relay
+VSUPPLY_ON SUPPLY_ON 0 pwl(0 1 {down} 1 {down+10n} 0)
+
+* EN driver
+* A tester driver of 1 kOhm output, low from the start, goes to high impedance.
+VDRIVER DRIVER 0 0
+RDRIVER DRIVER PIN 1k
+SDRIVER PIN EN DRIVER_ON 0 relay
+VDRIVER_ON DRIVER_ON 0 pwl(0 1 {release} 1 {release+10n} 0)
+
+* HBM source
+* The same 100 pF, 8.9 uH, 1.5 kOhm network as the HBM bench, switched onto the
+* rail at the zap.
+CHBM CHARGE 0 100p ic=2000
+LHBM CHARGE SERIES 8.9u
+RHBM SERIES PROBE 1.5k
+SHBM PROBE ZAP HBM_ON 0 relay
+VHBM_ON HBM_ON 0 pwl(0 0 {zap} 0 {zap+1n} 1)
+VHBM ZAP VDD 0
+
+.options method=gear
+
+* sequence times for the measures
+.csparam zap={zap} stop={stop}
+
+.control
+save v(vdd) v(en) v(xdut.det) i(vhbm)
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+end
+tran 2n $&stop 0 2n uic
+let ishunt = 0
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let ishunt = ishunt + @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+end
+
+* state just before the zap
+let before = zap - 1n
+meas tran vdd_before_v find v(vdd) at=$&before
+meas tran en_before_v find v(en) at=$&before
+meas tran det_before_v find v(xdut.det) at=$&before
+
+* zap
+meas tran peak_rail_v max v(vdd) from=$&zap to=$&stop
+meas tran source_peak_a max i(vhbm) from=$&zap to=$&stop
+meas tran shunt_peak_a max ishunt from=$&zap to=$&stop
+let en_lag = v(vdd) - v(en)
+meas tran en_lag_peak_v max en_lag from=$&zap to=$&stop
+
+.endc
+.end

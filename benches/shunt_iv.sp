@@ -1,0 +1,48 @@
+PATCH shunt on-resistance and off leakage
+.include ../ip/patch_shunt.sp
+
+* shunt on
+* 30 Ohm is about the pull-up of the driver's 200 um output PMOS at a 3 V rail
+XON GATE_ON RAIL_ON 0 patch_shunt
+RGATE_ON RAIL_ON GATE_ON 30
+
+* forced rail
+* a 20 us ramp keeps the sweep quasi-static, and 0.5 Ohm still reaches 1.2 A at every corner
+VFORCE FORCE 0 pwl(0 0 20u 5 40u 5)
+RFORCE FORCE RAIL_ON 0.5
+
+* shunt off
+* 35 Ohm is about the pull-down of the driver's 40 um output NMOS
+XOFF GATE_OFF RAIL_OFF 0 patch_shunt
+RGATE_OFF GATE_OFF 0 35
+
+* powered rail
+VSUPPLY SUPPLY 0 pwl(0 0 10u {vdd} 40u {vdd})
+RSUPPLY SUPPLY RAIL_OFF 100
+
+.control
+save v(rail_on) i(vforce)
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  save @n.xoff.xf{$finger}.nsg13_hv_nmos[ide]
+end
+tran 10n 40u 0 20n
+
+* on-resistance
+let ion = -i(vforce)
+meas tran rail_0a4_v find v(rail_on) when ion=0.4 rise=1
+meas tran rail_1a2_v find v(rail_on) when ion=1.2 rise=1
+let on_ohm = rail_1a2_v / 1.2
+echo "on_ohm = $&on_ohm"
+
+* leakage, well after the ramp
+* The drain currents of the fingers are summed because the supply current through the
+* milliohm bus resistors resolves only a few pA at 3 V, which is the whole leakage at slow_cold.
+let ileak = 0
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let ileak = ileak + @n.xoff.xf{$finger}.nsg13_hv_nmos[ide]
+end
+meas tran leak avg ileak from=30u to=40u
+let leak_na = leak * 1e9
+echo "leak_na = $&leak_na"
+.endc
+.end

@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each note records a failure met while the clamp was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the named bench on the schematic.
+
+Supply ramp fired the shunt
+---------------------------
+
+The first driver drew 2.7 mA from the shunt on the 10 us ramp to 3.6 V at tt, and up to 4.6 mA at fast_cold, with GATE at 0.67 V while VDD was below 1.5 V. Below a PMOS threshold, INV2's 1 um PMOS left N2 up to 0.64 V under VDD, so INV3's 200 um PMOS pushed about 45 uA into the 14 kOhm GATE pull-down. The 15 kOhm pull-down of the plan was not enough on its own. The fix is a 240 kOhm rhigh pull-up from VDD to N2, which has no threshold. The ramp bench now gives at most 0.02 uA, and GATE stays below 45 mV.
+
+Early release and retriggering in the zap tail
+----------------------------------------------
+
+With a 45 kOhm N2 pull-up, the shunt let go at about 650 ns at slow_hot while the zap still pushed about 20 mA. The rail rebounded, the chain fired again, and the rail showed 9 to 12 maxima (ring_count). The fix has four parts: 240 kOhm for the pull-up, a 0.3/10 um INV1 NMOS, so N1 holds the shunt on until DET passes an NMOS threshold, 5.4 pF for C_gc, and a 2 um INV3 NMOS, which leaves GATE to C_gc once INV3's PMOS turns off. The hbm bench now gives ring_count 0 at all five corners.
+
+Regulating hand-over oscillated
+-------------------------------
+
+The plan expected the rail to be regulated near DET + V_T after the current peak. A driver built for that, with a resistor pull-down on N1, limit-cycled at 15 to 30 ns, with 29 to 78 rail maxima and up to 3.9 V at slow_hot. Raising C_gc to 5.2 pF only halved the count. The present driver does not regulate. The shunt stays fully on, the rail follows the shunt's own I-V curve down to below 1 V, and the release is timed by DET reaching an NMOS threshold.
+
+A MIM on N1 made a latch
+------------------------
+
+A MIM of 0.1 to 0.9 pF from N1 to VSS cleaned up the zap tail, but the window bench then never released at tt and the fast corners. The rail cycled between 0.9 and 2.9 V for 20 us with DET stuck near 1.1 V. It was not kept. Any change that slows N1's discharge must be checked against the window bench for the same effect.
+
+Fast power-up releases in bursts
+--------------------------------
+
+In the window bench the 100 Ohm source and the shunt hold the rail near 0.85 V, and DET can charge only to that level. Each time the chain lets go, the rail rises, the lag passes V_T again and the shunt fires again. DET gains a little in each burst. The on-time is therefore the hold plus this cycling phase, about twice the plan's estimate RC·(0.9·vdd - V_T)/V_T. At tt it is 3.1 us against 1.4 us, and at fast_cold and fast_hot it is 5.9 and 6.2 us. A 60 us run at fast_hot with a stronger INV2 pull-up released at 8.9 us, so the cycling ends, but its length depends strongly on the driver's sizes. The window bench runs for 20 us so that the fast corners release inside it. A supply that rises in nanoseconds through a low impedance will see the rail bounce for a few microseconds before it settles.
+
+The window measure voided runs
+------------------------------
+
+At fast_cold and fast_hot the first window bench ran for 4 us, the rail never passed 0.9·vdd, and the failed ``when`` measure voided the run. The deck now runs the ``when`` measure only once the rail is known to cross, and reports the whole run when it never does.
+
+EN carried below VSS after a power-down
+---------------------------------------
+
+With EN driven low at a powered rail, then released and the rail taken to 0 V, the 1 pF EN MIM dragged EN to -2.8 V at slow_cold. The next zap found S_EN fully on, and the rail reached 16.7 V. The fix is an NMOS from VDD to EN with its gate on VSS, which catches EN between -0.38 and -0.51 V. The EN keeper, a PMOS gated by DET, then lifts EN within nanoseconds of the zap. The hbm_powerdown bench now peaks at 3.45 V at slow_hot, within 5 mV of the plain zap.
+
+Disabled release is slow
+------------------------
+
+With EN driven low, a 10 ns rail edge still fires the shunt. C_gc lifts GATE and the INV2 MIM holds N2 low, so INV3 keeps GATE up even though INV1 never fires. S_EN brings DET to the rail within 25 ns, but the release then waits for N2 to rise through INV2's 1 um PMOS and the 240 kOhm pull-up at a rail held near 0.9 V. The disable bench gives 291 to 444 ns against the project's 200 ns. Three changes were tried and recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - off_ns over the corners
+     - Side effect
+   * - INV2 PMOS 4 um, then 8 um
+     - 190 to 249, then 184 to 226 ns
+     - The PMOS gate couples N1 up on the edge, so the gain saturates. At 4 um the ramp at fast_hot rises to 2.1 uA and the window at tt no longer releases within 20 us.
+   * - INV2 PMOS 8 um with INV1 NMOS 6 um, then 4 um long
+     - 151 to 194, then 134 to 176 ns
+     - ring_count rises to 1 and then 2 at slow_hot, and the fast-corner windows no longer release within 10 us.
+   * - INV2 PMOS 10 um with INV1 NMOS 6 um long
+     - 149 to 190 ns
+     - ramp_current fails at fast_hot with 1.1 mA, because N1 is coupled up during the ramp, and the fast-corner windows no longer release within 20 us.
+
+The disabled and zap-tail states look alike to the driver, since both hold the rail near 0.9 V with N2 low. A fix needs EN itself to lift N2, which changes the ports of the enable gate and the driver. The row stands in signoff/pending until then.
+
+Negative leakage reading
+------------------------
+
+The first shunt_iv bench printed -0.0002 nA at slow_cold. It read the leakage as supply current through milliohm bus resistors at 3 V, which cannot resolve a few picoamps. The bench now sums the drain terminal currents of the fingers.
+
+Threshold bench oscillated
+--------------------------
+
+With the shunt's drain on the driver's own rail, the driver_threshold bench closed the clamp loop and oscillated at the threshold. V_T then read 1.31 or 1.53 V depending on the feed. The shunt's drain now has its own feed.
+
+Kit metal resistor refused
+--------------------------
+
+The sign-off command's netlist check refuses the kit's Rparasitic subcircuit inside a listed cell ("has no .subckt Rparasitic"). The shunt's bus estimate is therefore written as plain R elements with tc1 = 3.53e-3, the coefficient that Rparasitic applies. Rparasitic's scale factor is 1.0 at every corner of the kit, so the values are the same.

@@ -1,0 +1,1 @@
+"""Figures of the PATCH benches that ngspice cannot compute by itself."""

@@ -1,0 +1,41 @@
+"""Reading the tables that ngspice's wrdata writes with wr_singlescale and wr_vecnames."""
+
+import math
+from pathlib import Path
+
+
+class WaveformError(Exception):
+    """A waveform file is missing, empty or garbled."""
+
+
+def read_table(path):
+    """Return (names, columns) of one wrdata table; the first column is time."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: fewer than two samples")
+
+    names = lines[0]
+    if names[0] != "time":
+        raise WaveformError(f"{path}: the first column is {names[0]!r}, not time")
+
+    columns = [[] for _ in names]
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}, line {number}: {len(fields)} fields where {len(names)} are named")
+        for column, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise WaveformError(f"{path}, line {number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise WaveformError(f"{path}, line {number}: {field!r} is not finite")
+            column.append(value)
+
+    time = columns[0]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: time does not increase")
+    return names, columns
