@@ -132,30 +132,25 @@ class RunFolder(unittest.TestCase):
         self.assertIn("ring_count = 1\n", output.getvalue())
         self.assertIn("finger_spread_pct = 14.29\n", output.getvalue())
 
-    def test_missing_finger_fails(self):
+    def assert_damage_fails(self, damage, message):
         with tempfile.TemporaryDirectory() as folder:
             self.make_run(folder)
-            (Path(folder) / "hbm_finger3.txt").unlink()
+            damage(Path(folder))
             with redirect_stderr(io.StringIO()) as errors:
                 self.assertEqual(main([folder]), 1)
-        self.assertIn("numbered 1 to N", errors.getvalue())
+        self.assertIn(message, errors.getvalue())
+
+    def test_missing_finger_fails(self):
+        self.assert_damage_fails(lambda folder: (folder / "hbm_finger3.txt").unlink(), "numbered 1 to N")
 
     def test_missing_rail_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            self.make_run(folder)
-            (Path(folder) / "hbm_rail.txt").unlink()
-            with redirect_stderr(io.StringIO()) as errors:
-                self.assertEqual(main([folder]), 1)
-        self.assertIn("no such waveform file", errors.getvalue())
+        self.assert_damage_fails(lambda folder: (folder / "hbm_rail.txt").unlink(), "no such waveform file")
 
     def test_garbled_line_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            self.make_run(folder)
-            path = Path(folder) / "hbm_finger1.txt"
+        def garble(folder):
+            path = folder / "hbm_finger1.txt"
             path.write_text(path.read_text().replace("e-", "x-", 1))
-            with redirect_stderr(io.StringIO()) as errors:
-                self.assertEqual(main([folder]), 1)
-        self.assertIn("is not a number", errors.getvalue())
+        self.assert_damage_fails(garble, "is not a number")
 
     def test_no_folder_fails(self):
         with redirect_stderr(io.StringIO()):

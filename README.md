@@ -41,7 +41,23 @@ The shunt's fingers are separate instances named XF1 to XF40, so the benches rea
 
 All figures come from the whole sign-off run (`make signoff`) on the schematics, with estimated wire loads and bus resistance. No layout is drawn yet, so no figure comes from an extracted netlist. The worst corner is shown. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
 
-RESULTS_TABLE
+| Row | Limit | Worst, schematic | Corner | Status |
+|---|---|---|---|---|
+| hbm_typical, peak rail of the 2 kV zap | at most 5.0 V | 3.06 V | tt | met |
+| hbm_peak, the same at every corner | at most 5.0 V | 3.45 V | slow_hot | met |
+| hbm_stability, rail maxima after the current peak | at most 2 | 0 | every corner | met |
+| hbm_window, shunt on-time after a 10 ns edge | at least 450 ns | 1,344 ns | slow_cold | met |
+| ramp_current, 10 us ramp to 3.6 V | at most 100 uA | 0.018 uA | fast_hot | met |
+| step_recovery, 400 mV step at 3.3 V | at most 1 uA | 0.018 uA | fast_hot | met |
+| standby_current, 3.6 V, 70 C, fast | at most 1,000 nA | 21.2 nA | fast_hot | met |
+| standby_power, 3.3 V, 27 C, typical | at most 66 nW | 0.71 nW | tt | met |
+| standby_power_stretch | at most 10 nW | 0.71 nW | tt | met |
+| finger_balance, at the HBM peak | at most 20 % | 0.37 % | fast_hot | met |
+| finger_balance_mismatch, 10 samples | at most 20 % | 1.56 % | tt | met |
+| model_agreement | at most 10 % | none | | model not built |
+| disable_release (project), EN low, 10 ns edge | at most 200 ns | 444 ns | fast_hot | missed, pending |
+| disable_pull (project), EN driver current | at most 20 nA | 0.042 nA | fast_hot | met |
+| hbm_powerdown (project), zap 20 ns after a power-down with EN released | at most 5.0 V | 3.45 V | slow_hot | met |
 
 The project's own rows cover the enable pin, which the specification's rows leave untested. Open items, each with its best figure and reason, are listed in `signoff/pending`.
 
@@ -51,7 +67,7 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 
 - With EN driven low, a 10 ns rail edge still fires the shunt for 0.3 to 0.45 us, where the project aims at 0.2 us.
 - A supply that rises in nanoseconds through a low impedance makes the clamp fire, and the rail bounces for 1.3 to 6 us before it settles.
-- A floating EN that a tester releases on a powered rail returns to enabled only through leakage. A power cycle or a zap restores it at once.
+- A floating EN that a tester releases on a powered rail returns to enabled only through leakage, which takes seconds. Until then a zap finds the clamp disabled. Once the rail has been powered down the clamp works again, as the hbm_powerdown row shows.
 
 ## Use
 
