@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed. The findings below were w
      - On a 10 us supply ramp INV2's weak pull-up leaves its output below VDD, so INV3's PMOS pushes current into GATE and the shunt draws milliamperes.
      - Serious
      - A resistor pull-down on GATE of 15 kOhm or less.
-     - Row ramp_current at every corner, and the figure gate_low_peak_v of the ramp bench.
+     - Row ramp_current at every corner, and the figure gate_low_peak_v of the ramp bench. The ramp waveforms were read at fast_hot, where the lag peaks near 0.6 V and GATE stays below 45 mV.
    * - R4
      - The window depends on V_T as well as RC, so slow_cold, with the highest V_T, is the worst corner for hbm_window.
      - Serious
