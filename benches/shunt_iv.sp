@@ -12,7 +12,7 @@ VFORCE FORCE 0 pwl(0 0 20u 5 40u 5)
 RFORCE FORCE RAIL_ON 0.5
 
 * shunt off
-* 35 Ohm is about the pull-down of the driver's 40 um output NMOS
+* a low gate source holds GATE at VSS while the rail rises, so only leakage flows
 XOFF GATE_OFF RAIL_OFF 0 patch_shunt
 RGATE_OFF GATE_OFF 0 35
 
