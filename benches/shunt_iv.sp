@@ -7,9 +7,10 @@ XON GATE_ON RAIL_ON 0 patch_shunt
 RGATE_ON RAIL_ON GATE_ON 30
 
 * forced rail
-* a 20 us ramp keeps the sweep quasi-static, and 0.5 Ohm still reaches 1.2 A at every corner
-VFORCE FORCE 0 pwl(0 0 20u 5 40u 5)
-RFORCE FORCE RAIL_ON 0.5
+* A 20 us ramp keeps the sweep quasi-static. 17 V through 4 Ohm reaches 2.5 A on the whole shunt,
+* the current of a 4 kV zap, and still 1.2 A on a shunt of a quarter of its width.
+VFORCE FORCE 0 pwl(0 0 20u 17 40u 17)
+RFORCE FORCE RAIL_ON 4
 
 * shunt off
 * a low gate source holds GATE at VSS while the rail rises, so only leakage flows
@@ -33,6 +34,12 @@ meas tran rail_0a4_v find v(rail_on) when ion=0.4 rise=1
 meas tran rail_1a2_v find v(rail_on) when ion=1.2 rise=1
 let on_ohm = rail_1a2_v / 1.2
 echo "on_ohm = $&on_ohm"
+meas tran peak_a max ion
+
+* I-V table for the model
+set wr_singlescale
+set wr_vecnames
+wrdata shunt_iv.txt v(rail_on) ion
 
 * leakage, well after the ramp
 * The drain currents of the fingers are summed because the supply current through the
