@@ -2,11 +2,26 @@ CONFIG := signoff/patch.toml
 BENCH ?= hbm
 CORNER ?= tt
 JOBS ?= 8
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all sim zap test signoff check clean
+.PHONY: all gds extract picture sim zap test signoff check clean
 
-# Nothing is drawn yet, so the schematics are the whole build.
-all:
+all: extract
+
+# drawn shunt
+gds:
+	$(KLAYOUT) layout/patch_shunt.py
+
+# Magic gives the capacitance, the script the named fingers and the bus ladder
+extract: gds
+	signoff extract layout/patch_shunt_magic.toml patch_shunt
+	python3 layout/extract_shunt.py build/gds/patch_shunt.gds build/extracted/patch_shunt.spice build/shunt/patch_shunt.spice
+
+# layout picture for the documentation
+picture: gds
+	$(KLAYOUT) layout/picture.py
 
 # one bench at one corner, no mismatch samples
 sim:
@@ -19,8 +34,12 @@ zap:
 test:
 	python3 -m unittest discover -s tests -t . -v
 
+# Both configurations run even when the first fails.
 signoff: all
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; \
+	signoff run signoff/patch.toml -j $(JOBS) || status=1; \
+	signoff run signoff/patch_shunt.toml -j $(JOBS) || status=1; \
+	exit $$status
 
 check: test signoff
 

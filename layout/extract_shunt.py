@@ -245,7 +245,7 @@ def source_straps(shunt, kit):
 
 # layout
 
-def read_layout(gds_path):
+def read_layout(gds_path, fingers=FINGERS, gate_width=FINGER_WIDTH_UM / GATES):
     """The drawn shunt's strips and spines, in um."""
     gds_path = Path(gds_path)
     if not gds_path.is_file():
@@ -281,9 +281,8 @@ def read_layout(gds_path):
     actives = sorted((polygon.bbox() for polygon in
                       shapes("Activ").not_interacting(shapes("pSD")).interacting(shapes("GatPoly")).each()),
                      key=lambda box: box.left)
-    if len(actives) != FINGERS:
-        raise ExtractionError(f"{gds_path}: {len(actives)} transistor actives where the schematic has {FINGERS} fingers")
-    gate_width = FINGER_WIDTH_UM / GATES
+    if len(actives) != fingers:
+        raise ExtractionError(f"{gds_path}: {len(actives)} transistor actives where the schematic has {fingers} fingers")
     for finger, box in enumerate(actives, start=1):
         if abs(um(box.height()) - gate_width) > 0.006:
             raise ExtractionError(f"finger {finger} is {um(box.height()):g} um wide, "
