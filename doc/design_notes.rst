@@ -74,4 +74,15 @@ With the shunt's drain on the driver's own rail, the driver_threshold bench clos
 Kit metal resistor refused
 --------------------------
 
-The sign-off command's netlist check refuses the kit's Rparasitic subcircuit inside a listed cell ("has no .subckt Rparasitic"). The shunt's bus estimate is therefore written as plain R elements with tc1 = 3.53e-3, the coefficient that Rparasitic applies. Rparasitic's scale factor is 1.0 at every corner of the kit, so the values are the same.
+The sign-off command's netlist check refuses the kit's Rparasitic subcircuit inside a listed cell ("has no .subckt Rparasitic"). The shunt's straps and spines are therefore written as plain R elements with tc1 = 3.53e-3, the coefficient that Rparasitic applies, first in the estimated schematic and now by the extraction script. Rparasitic's scale factor is 1.0 at every corner of the kit, so the values are the same.
+
+Substrate ring corners failed DRC
+---------------------------------
+
+The first shunt layout closed its substrate ring with four ptap1 PCells placed edge to edge. At each corner the contacts of a side tap came within 0.18 um of those of a long tap (Cnt.b, 28 errors), and their Metal1 left notches (M1.b, 4 errors), in signoff run --only drc. The side taps now stop 0.4 um short of the corners, and plain p+ active closes the ring there, so the kit's deck finds no violation.
+
+shunt_iv fell short of 2.5 A
+----------------------------
+
+Forced from 15 V through 4 Ohm, the drawn shunt reached only 2.47 A at tt and 2.36 A at slow_hot, with the rail at 5.1 and 5.55 V, short of the 2.5 A of a 4 kV zap that the model is to read. The source is now 17 V, which reaches 2.75 A at slow_hot and 2.84 A at tt (signoff sim, shunt_iv, on the drawn shunt), and still brings a quarter-width shunt to 1.2 A at 7.35 V.
+

@@ -515,6 +515,7 @@ def main(arguments=None):
     drops = [first + second for first, second in zip(drain_drops, source_drops)]
     mirror = max(abs(first - second) for first, second in zip(drops, reversed(drops))) / (sum(drops) / len(drops))
     print(f"wrote {options.output}")
+    print("bus resistance at 27 C, as the whole shunt sees it:")
     print(f"bus_drain_ohm = {drain:.5f}")
     print(f"bus_source_ohm = {source:.5f}")
     print(f"bus_total_ohm = {drain + source:.5f}")
