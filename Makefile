@@ -3,7 +3,7 @@ BENCH ?= hbm
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all sim zap test signoff check clean
+.PHONY: all sim zap test signoff check crossings clean
 
 # Nothing is drawn yet, so the schematics are the whole build.
 all:
@@ -23,6 +23,24 @@ signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 
 check: test signoff
+
+# crossings that the corners skip, once and outside CI
+# The doc is written whatever the verdict, so that a miss is recorded, and the target then
+# fails with signoff's own status.
+CROSSINGS_BENCHES := window disable driver_threshold shunt_iv hbm ramp
+CROSSINGS_CORNERS := fast_hot_low,slow_cold_long,slow_hot_long,fast_cold_short,fast_hot_short
+CROSSINGS_JOBS ?= 2
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; \
+	/usr/bin/time -f '%U s of user CPU and %e s of wall time' -o build/crossings/time.txt \
+	  signoff sim crossings/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \
+	  --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings/run > build/crossings/sim.log 2>&1 || status=$$?; \
+	cat build/crossings/sim.log; \
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) sh crossings/document.sh build/crossings > doc/crossings.rst; \
+	exit $$status
 
 clean:
 	rm -rf build

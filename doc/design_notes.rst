@@ -75,3 +75,13 @@ Kit metal resistor refused
 --------------------------
 
 The sign-off command's netlist check refuses the kit's Rparasitic subcircuit inside a listed cell ("has no .subckt Rparasitic"). The shunt's bus estimate is therefore written as plain R elements with tc1 = 3.53e-3, the coefficient that Rparasitic applies. Rparasitic's scale factor is 1.0 at every corner of the kit, so the values are the same.
+
+Detector-resistor fault caught at the slow corners only
+-------------------------------------------------------
+
+The planted fault fault_detector_resistor cuts the detector's rhigh to a tenth, 87.6 kOhm at tt, so RC falls to about 0.13 us. RC alone would give a window of a few tens of nanoseconds. On a copy with the fault, the window bench gave on_ns of 485 ns at tt, 344 ns at slow_cold, 347 ns at slow_hot, 689 ns at fast_cold and 716 ns at fast_hot (signoff sim, window bench, each corner). With so short an RC the lag never reaches V_T, and N1 stays below 0.26 V. The shunt is held instead by C_gc and the INV2 MIM, which keeps N2 low until INV2's pull-ups lift it, the same path that sets the disabled release. The window bench therefore has a floor that the driver sets, not the detector. The fault fails hbm_window at slow_cold and slow_hot only, by about 100 ns. A driver that held N2 low for more than 450 ns at the slow corners would hide the fault, so the fault check (``signoff run signoff/patch.toml --only faults``) must be repeated after any change to INV2.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). Every row and budget held there except disable_release, which is missed as at the five corners, at 294 to 455 ns against 200 ns. Its worst case, 455 ns (signoff sim, disable bench, fast_hot_low), lies beyond the 444 ns of fast_hot. fast_hot_low also gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), where fast_hot_short gives 1.226 V, and the longest window release, 5.5 us (window bench). It is the first case to rerun after a change to the driver.
