@@ -3,6 +3,8 @@
 set -eu
 run="$1"
 
+echo ".. Written by make crossings from crossings/crossings_head.rst and its run. Do not edit."
+echo
 cat crossings/crossings_head.rst
 
 # run size

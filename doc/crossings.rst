@@ -1,3 +1,5 @@
+.. Written by make crossings from crossings/crossings_head.rst and its run. Do not edit.
+
 Crossings
 =========
 
