@@ -15,29 +15,54 @@ VLEVEL LEVEL 0 {0.9*vdd}
 .control
 tran 0.1n 20u 0 2n
 
-* release, ignoring the edge itself
-* The when-measure runs only once the rail is known to cross, because a failed
-* measure voids the run; a clamp still on at the end reports the whole run.
+* on-time and release, ignoring the edge itself
+* The shunt first lets the rail pass 0.9*vdd at the end of its hold, and after a train of
+* bursts the rail passes it for the last time and stays above. A rail that dips below it in
+* the last 5 us of the run has not been released, so neither figure is printed and both
+* rows fail.
+* The when-measures run only once the rail is known to cross, because a failed measure
+* voids the run.
 meas tran level_v find v(level) at=50n
 meas tran vdd_50n find v(vdd) at=50n
+meas tran tail_dip min v(vdd) from=15u to=20u
 meas tran late_peak max v(vdd) from=50n to=20u
+meas tran late_dip min v(vdd) from=50n to=20u
+let released = 0
 if vdd_50n >= level_v
-  let release = 50n
-else
-  if late_peak < level_v
-    let release = 20u
+  let hold = 50n
+  let released = 1
+  if late_dip >= level_v
+    let last_rise = 50n
   else
-    meas tran release when v(vdd)=v(level) rise=1 td=50n
+    meas tran last_rise when v(vdd)=v(level) rise=last td=50n
+  end
+else
+  if late_peak >= level_v
+    meas tran hold when v(vdd)=v(level) rise=1 td=50n
+    let released = 1
+    meas tran last_rise when v(vdd)=v(level) rise=last td=50n
   end
 end
-let on_ns = release * 1e9
-echo "on_ns = $&on_ns"
+if tail_dip < level_v
+  let released = 0
+end
+
+if released > 0
+  let on_ns = hold * 1e9
+  let release_us = last_rise * 1e6
+  echo "on_ns = $&on_ns"
+  echo "release_us = $&release_us"
+else
+  echo "the rail is below 0.9*vdd in the last 5 us of the run, so the clamp has not released"
+end
 
 * lag threshold
 * The loop lets the rail pass 0.9*vdd only once the lag has fallen to the chain's threshold,
-* so the lag at the release is the threshold that the driver_threshold bench measures. Before
-* the release the shunt holds the rail near 1 V and the lag says nothing about it.
-let lag = v(vdd) - v(xdut.det)
-meas tran vt_v find lag at=$&release
+* so the lag at the end of the hold is the threshold that the driver_threshold bench measures.
+* Before that the shunt holds the rail near 1 V and the lag says nothing about it.
+if released > 0
+  let lag = v(vdd) - v(xdut.det)
+  meas tran vt_v find lag at=$&hold
+end
 .endc
 .end
