@@ -4,8 +4,9 @@ PATCH driver lag threshold with the shunt as its load
 
 * driver and shunt, with the clamp's wire loads
 * The shunt's drain has its own feed. On the driver's rail its current would pull VDD down,
-* close the clamp's loop around the bench and make it oscillate at the threshold.
-XDRIVER DET GATE VDD 0 patch_driver
+* close the clamp's loop around the bench and make it oscillate at the threshold. EN sits on
+* the rail, where a floating EN settles.
+XDRIVER DET VDD GATE VDD 0 patch_driver
 XSHUNT GATE DRAIN 0 patch_shunt
 XWDET DET 0 cparasitic c=20f
 XWGATE GATE 0 cparasitic c=150f

@@ -39,13 +39,15 @@ SHBM PROBE ZAP HBM_ON 0 relay
 VHBM_ON HBM_ON 0 pwl(0 0 {zap} 0 {zap+1n} 1)
 VHBM ZAP VDD 0
 
-.options method=gear
+* solver
+* KLU solves the enable gate's long pull-up stack about ten times faster than the default solver.
+.options method=gear klu
 
 * sequence times for the measures
 .csparam zap={zap} stop={stop}
 
 .control
-save v(vdd) v(en) v(xdut.det) i(vhbm)
+save v(vdd) v(en) v(xdut.det) v(xdut.gate) v(xdut.xdriver.n2) i(vhbm)
 foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
   save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
 end
@@ -67,6 +69,14 @@ meas tran source_peak_a max i(vhbm) from=$&zap to=$&stop
 meas tran shunt_peak_a max ishunt from=$&zap to=$&stop
 let en_lag = v(vdd) - v(en)
 meas tran en_lag_peak_v max en_lag from=$&zap to=$&stop
+
+* driver 3 ns into the zap
+* EN still lags the rail here, so the driver's EN device conducts while N2 must stay low
+* for INV3 to hold GATE up.
+let early = zap + 3n
+meas tran n2_3ns_v find v(xdut.xdriver.n2) at=$&early
+meas tran gate_3ns_v find v(xdut.gate) at=$&early
+meas tran en_lag_3ns_v find en_lag at=$&early
 
 .endc
 .end

@@ -4,7 +4,7 @@
 
 XDETECTOR DET VDD VSS patch_detector
 XENABLE EN DET VDD VSS patch_enable
-XDRIVER DET GATE VDD VSS patch_driver
+XDRIVER DET EN GATE VDD VSS patch_driver
 XSHUNT GATE VDD VSS patch_shunt
 
 * wire loads

@@ -1,6 +1,6 @@
 * PATCH driver
 
-.subckt patch_driver DET GATE VDD VSS
+.subckt patch_driver DET EN GATE VDD VSS
 
 * INV1, lag threshold
 * The diode-connected PMOS adds one threshold, so N1 rises only when VDD - DET exceeds two
@@ -27,6 +27,13 @@ XN2 N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 * 0.7 us, far slower than a zap edge and slow enough that the shunt does not let go while
 * a zap still drives the rail.
 XR2 VDD N2 VSS rhigh w=0.5u l=80u
+
+* disabled release
+* With EN low a fast edge still fires the shunt through C_gc, and the MIM below holds N2 low,
+* so INV3 would keep GATE up for 0.3 to 0.45 us. This device lifts N2 instead, but only with
+* the 0.85 V that the firing shunt leaves on the rail, so it is sized up to 8 um for margin
+* against the 200 ns release. A floating EN follows the rail during a zap, which keeps it off.
+XPEN N2 EN VDD VDD sg13_hv_pmos w=8u l=0.45u
 
 * INV2 load
 * 3 pF, about ten times INV3's PMOS gate, holds N2 low through the zap edge
