@@ -24,10 +24,12 @@ RDRIVER DRIVER PIN 1k
 SDRIVER PIN EN DRIVER_ON 0 relay
 VDRIVER_ON DRIVER_ON 0 pwl(0 1 {release} 1 {release+10n} 0)
 
-* EN current resolution
+* solver
 * The default 1 uV node tolerance is 1 nA through the driver resistor, so it is tightened here.
-* KLU solves the long pull-up stack about ten times faster than the default solver.
-.options vntol=1e-9 method=gear klu
+* KLU solves the long pull-up stack about ten times faster than the default solver. With the
+* default relative tolerance the run stopped on a time step too small at slow_cold and
+* slow_hot, once during the ramp and once as the latch took EN to the rail.
+.options vntol=1e-9 reltol=1e-4 method=gear klu
 
 .csparam release={release} stop={stop}
 
