@@ -52,13 +52,13 @@ The kit's pmosHV cell and the process data stop at L = 10 um, so the sixteen 0.3
 
 With the gates on VSS, every power-up must fill about 3.7 pF of channel through the stack's own nanoamps. Built as 240 devices of 0.3/10 um, the stack still drew 21 nA at 130 to 150 us after the standby bench's ramp, so standby_power read 69.4 nW against 66 nW at tt (standby bench, tt). The same channel charge dragged the internal nodes of the stack to -8 V in the quasi-static models on a 10 us ramp, and to over -100 V on a 1 ns edge with 100 um devices. The hbm bench stopped with a time step too small at slow_hot, and the window bench took 500 to 700 s at slow_cold.
 
-The fix puts the gates of the stack on EN, so the stack holds no channel charge once EN is high, and adds a latch. An inverter on EN drives a keeper from VDD to EN, so the stack only has to lift EN past the inverter's threshold, near 0.7 V, and the keeper takes it to the rail. The stack is 250 devices of 0.3/10 um. It gives 17.3 nA at fast_cold and 7.9 nA at slow_hot into a low EN, and EN passes 0.9·vdd 136 to 339 us after its release (enable_settle bench, all five corners). Standby current is unchanged because the stack and the latch carry no current once EN is high. Their device currents add up to under 1 pA at tt.
+The fix puts the gates of the stack on EN, so the stack holds no channel charge once EN is high, and adds a latch. An inverter on EN drives a keeper from VDD to EN, so the stack only has to lift EN past the inverter's threshold, near 0.7 V, and the keeper takes it to the rail. The stack is 250 devices of 0.3/10 um. It gives 17.3 nA at fast_cold and 7.9 nA at slow_hot into a low EN, and EN passes 0.9·vdd 139 to 341 us after its release, fast_cold best and slow_hot worst (enable_settle bench, all five corners). Standby current is unchanged because the stack and the latch carry no current once EN is high. Their device currents add up to under 1 pA at tt.
 
-A single 0.3/10 um keeper lifted EN and the stack's gates in about a microsecond. The stack's charge then stopped the enable_settle bench with a time step too small at fast_cold. The keeper is four such devices in series, which gives about 1 uA, and the bench limits its time step to 1 us.
+A single 0.3/10 um keeper lifted EN and the stack's gates in about a microsecond. The stack's charge then stopped the enable_settle bench with a time step too small at fast_cold. The keeper is four such devices in series, which gives about 1 uA. The bench limits its time step to 1 us and runs at a relative tolerance of 1e-4, without which it also stopped at slow_cold and slow_hot.
 
 The pull-up current also needs a settled rail. In the disable bench, 15 to 20 us after the rail edge, the driver current read 44.6 nA at fast_hot against 13.9 nA settled, so disable_pull now takes its figure from the enable_settle bench, 1.5 to 2 ms after power-up.
 
-The long stack slowed the simulator's default sparse solver about a hundredfold in the window bench. The benches of the enable gate and the driver use KLU, which brings the window bench at slow_cold to about 40 s. With the 250 devices the supply current of the standby bench is resolved only to about 0.1 to 0.3 nA. The standby bench at tt reads 0.34 nA and 1.12 nW, where the first cut read 0.71 nW.
+The long stack slowed the simulator's default sparse solver about a hundredfold in the window bench. The benches of the enable gate and the driver use KLU, which brings the window bench at slow_cold to about 45 s. With the 250 devices the supply current of the standby bench is resolved only to about 0.1 to 0.3 nA. The standby bench at tt reads 0.34 nA and 1.12 nW, where the first cut read 0.71 nW.
 
 Disabled release is slow
 ------------------------
@@ -83,7 +83,7 @@ With EN driven low, a 10 ns rail edge still fires the shunt. C_gc lifts GATE and
 
 The disabled and zap-tail states look alike to the driver, since both hold the rail near 0.9 V with N2 low, so the fix needs EN itself to reach the driver. The driver now has the port EN and an 8 um PMOS from VDD to N2 gated by EN. With EN low it lifts N2 as the rail rises, and the disable bench gives 96 to 138 ns, slow_cold best and fast_hot worst. A 4 um device gave 124 to 175 ns. The device only has the 0.85 V that the firing shunt leaves on the rail, so the wider one was kept for margin.
 
-After a power-down with EN released, EN lags the rail by 0.53 to 0.66 V for the first nanoseconds of the next zap, and the new device conducts while N2 must stay low. The hbm_powerdown bench shows N2 at 0.24 to 0.30 V and GATE at 1.7 to 2.1 V 3 ns into the zap, and the rail peaks at 3.45 V at slow_hot as before (hbm_powerdown bench, all five corners).
+After a power-down with EN released, EN lags the rail by up to 0.55 to 0.66 V in the first nanoseconds of the next zap, and the new device conducts while N2 must stay low. The hbm_powerdown bench shows N2 at 0.18 to 0.30 V and GATE at 1.7 to 2.1 V 3 ns into the zap, and the rail peaks at 3.45 V at slow_hot as before (hbm_powerdown bench, all five corners).
 
 Negative leakage reading
 ------------------------
