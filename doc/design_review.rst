@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was designed. The findings below were w
      - Magic's extraction renumbers the 40 fingers, so probes by schematic name void the run, and lumped resistors summed from finger to pin understate a shared bus.
      - Serious
      - A committed script writes the shunt's extraction from the GDS, with each finger under its schematic name and the buses as a ladder.
-     - The schematic already uses named fingers and a ladder. The script and its test come with the shunt's layout, which is listed in signoff/pending.
+     - The extraction script writes each finger under its schematic name with its own strap and the two spines as ladders between finger taps, and its unit tests work a strap and a ladder by hand. Every bench of signoff/patch.toml reads the forty fingers by name on this netlist.
    * - R6
      - No bus slip short of an open moves a finger by 20 %, so the planned layout fault had no row that could see it.
      - Serious
-     - The layout fault is to be the TopMetal source strap left out, checked against the extraction script's numbers before it lands.
-     - Listed in signoff/pending. With the shunt's planned floorplan, dropping the TopMetal source layers adds only 13.5 mOhm, far short of the 0.6 Ohm assumed, so that fault needs another slip.
+     - With the shunt's planned floorplan, dropping the TopMetal source layers adds only 13.5 mOhm, far short of the 0.6 Ohm assumed. The layout fault is therefore one finger's drain via stack left out, declared against LVS.
+     - fault_shunt_layout in the shunt's own configuration, caught by lvs:patch_shunt.
    * - R7
      - 6.8 uH gives a 7.9 ns rise, not the specified 10 ns.
      - Minor
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed. The findings below were w
      - A half-width shunt may still pass hbm_typical.
      - Minor
      - The planted fault is a quarter-width shunt.
-     - Listed in signoff/pending, with the faults.
+     - fault_quarter_shunt, caught by hbm_typical (7.36 V at tt). Its model half, fault_quarter_shunt_model, waits for the model and is listed in signoff/pending.
    * - R9
      - A 10:1 EN coupling leaves EN 0.45 V below a 5 V rail, and a 1 uA pull-up hides IDDQ defects.
      - Minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed. The findings below were w
      - 0.22 Ohm of bus at 27 C is 0.25 Ohm at 70 C.
      - Minor
      - At most 0.19 Ohm at 27 C.
-     - The shunt's schematic ladder gives 48.7 mOhm. The drawn value comes with the extraction script.
+     - The extraction script prints the drawn bus at 27 C, 35.2 mOhm of drain and 30.4 mOhm of source, 65.6 mOhm in all, and hbm_peak holds on the drawn shunt at every corner.
    * - R11
      - The main run is about 37 ngspice runs, not 20.
      - Minor
