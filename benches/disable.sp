@@ -16,8 +16,7 @@ VSUPPLY SOURCE 0 pwl(0 0 10n {vdd})
 RSUPPLY SOURCE VDD 100
 
 * solver
-* KLU solves the enable gate's long pull-up stack about ten times faster than the default solver.
-.options method=gear klu
+.options method=gear
 
 .control
 save v(vdd) v(xdut.det) i(vdriver)

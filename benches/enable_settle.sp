@@ -26,10 +26,9 @@ VDRIVER_ON DRIVER_ON 0 pwl(0 1 {release} 1 {release+10n} 0)
 
 * solver
 * The default 1 uV node tolerance is 1 nA through the driver resistor, so it is tightened here.
-* KLU solves the long pull-up stack about ten times faster than the default solver. With the
-* default relative tolerance the run stopped on a time step too small at slow_cold and
+* With the default relative tolerance the run stopped on a time step too small at slow_cold and
 * slow_hot, once during the ramp and once as the latch took EN to the rail.
-.options vntol=1e-9 reltol=1e-4 method=gear klu
+.options vntol=1e-9 reltol=1e-4 method=gear
 
 .csparam release={release} stop={stop}
 

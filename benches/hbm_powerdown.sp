@@ -40,8 +40,7 @@ VHBM_ON HBM_ON 0 pwl(0 0 {zap} 0 {zap+1n} 1)
 VHBM ZAP VDD 0
 
 * solver
-* KLU solves the enable gate's long pull-up stack about ten times faster than the default solver.
-.options method=gear klu
+.options method=gear
 
 * sequence times for the measures
 .csparam zap={zap} stop={stop}

@@ -12,10 +12,6 @@ VLEVEL LEVEL 0 {0.9*vdd}
 
 .save v(vdd) v(xdut.det) v(level)
 
-* solver
-* KLU solves the enable gate's long pull-up stack about ten times faster than the default solver.
-.options klu
-
 .control
 tran 0.1n 20u 0 2n
 
