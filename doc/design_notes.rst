@@ -52,13 +52,26 @@ The kit's pmosHV cell and the process data stop at L = 10 um, so the sixteen 0.3
 
 With the gates on VSS, every power-up must fill about 3.7 pF of channel through the stack's own nanoamps. Built as 240 devices of 0.3/10 um, the stack still drew 21 nA at 130 to 150 us after the standby bench's ramp, so standby_power read 69.4 nW against 66 nW at tt (standby bench, tt). The same channel charge dragged the internal nodes of the stack to -8 V in the quasi-static models on a 10 us ramp, and to over -100 V on a 1 ns edge with 100 um devices. The hbm bench stopped with a time step too small at slow_hot, and the window bench took 500 to 700 s at slow_cold.
 
-The fix puts the gates of the stack on EN, so the stack holds no channel charge once EN is high, and adds a latch. An inverter on EN drives a keeper from VDD to EN, so the stack only has to lift EN past the inverter's threshold, near 0.7 V, and the keeper takes it to the rail. The stack is 250 devices of 0.3/10 um. It gives 17.3 nA at fast_cold and 7.9 nA at slow_hot into a low EN, and EN passes 0.9·vdd 139 to 341 us after its release, fast_cold best and slow_hot worst (enable_settle bench, all five corners). Standby current is unchanged because the stack and the latch carry no current once EN is high. Their device currents add up to under 1 pA at tt.
+The first fix put the gates of the stack on EN, so the stack holds no channel charge once EN is high, and added a latch. An inverter on EN drives a keeper from VDD to EN, so the stack only has to lift EN past the inverter's threshold, near 0.7 V, and the keeper takes it to the rail. The stack is 250 devices of 0.3/10 um. It gives 17.3 nA at fast_cold and 7.9 nA at slow_hot into a low EN, and EN passes 0.9·vdd 139 to 341 us after its release, fast_cold best and slow_hot worst (enable_settle bench, all five corners). Standby current is unchanged because the stack and the latch carry no current once EN is high. Their device currents add up to under 1 pA at tt.
 
-A single 0.3/10 um keeper lifted EN and the stack's gates in about a microsecond. The stack's charge then stopped the enable_settle bench with a time step too small at fast_cold. The keeper is four such devices in series, which gives about 1 uA. The bench limits its time step to 1 us and runs at a relative tolerance of 1e-4, without which it also stopped at slow_cold and slow_hot.
+A single 0.3/10 um keeper lifted EN and the stack's gates in about a microsecond. The stack's charge then stopped the enable_settle bench with a time step too small at fast_cold. The keeper became four such devices in series, which gives about 1 uA. The bench limits its time step to 1 us and runs at a relative tolerance of 1e-4, without which it also stopped at slow_cold and slow_hot.
 
 The pull-up current also needs a settled rail. In the disable bench, 15 to 20 us after the rail edge, the driver current read 44.6 nA at fast_hot against 13.9 nA settled, so disable_pull now takes its figure from the enable_settle bench, 1.5 to 2 ms after power-up.
 
-The long stack slowed the simulator's default sparse solver about a hundredfold in the window bench. The benches of the enable gate and the driver use KLU, which brings the window bench at slow_cold to about 45 s. With the 250 devices the supply current of the standby bench is resolved only to about 0.1 to 0.3 nA. The standby bench at tt reads 0.34 nA and 1.12 nW, where the first cut read 0.71 nW.
+The long stack slowed the simulator's default sparse solver about a hundredfold in the window bench. Every bench of signoff/patch.toml now runs with KLU, which the configuration sets. The step bench at tt took 388 s of CPU without it and 24 s with it, with the same figures (signoff sim, step bench, tt). With the 250 devices the supply current of the standby bench is resolved only to about 0.1 to 0.3 nA. The standby bench at tt reads 0.34 nA and 1.12 nW, where the first cut read 0.71 nW.
+
+EN edges stopped the simulator
+------------------------------
+
+A review of the enable gate above drove EN as a tester would, high from power-up and then low through 1 kOhm with a 10 ns edge. ngspice stopped with a time step too small 100 to 150 ns after the edge at tt, slow_cold and fast_cold. No row had caught it, because every bench started with EN already low. The stack's inner nodes, which float while the stack is off, followed its gates several volts below VSS. The review also found that the latch inverter tripped at 0.6 to 0.7 V, so a driver holding EN at a 0.4 V low level drew 189 nA of supply current at fast_hot.
+
+Three changes were tried on a new bench, enable_toggle, which drives EN high, low and high again with 10 ns edges and then releases it. About 1 MOhm of rhigh between EN and the stack's gates let the falling edge run, but the rising edge still stopped at fast_hot, and with one keeper in place of four it stopped at fast_cold and slow_hot instead. A longer latch NMOS (0.3/10 um) ran at fast_hot but raised the trip point to 1.2 to 1.4 V and the settling time at slow_hot to 894 us, too close to 1 ms. Smaller time steps, trapezoidal integration and the default node tolerance each moved the failure to another corner or edge, so the solver options were no fix.
+
+The cause is the quasi-static model. The channel charge of a stack this long takes about a millisecond to follow its gates, and the quasi-static model places it at once, so every inner node is pulled at the same instant. The kit's non-quasi-static model (rfmode = 1) on the 250 stack devices runs enable_toggle at all five corners, with the gate resistor, one keeper and a 0.3/2 um latch NMOS. The trip point is near 1 V (0.96 V at fast_hot), and with EN held at 0.4 V the supply current at fast_hot is 34.7 nA, the same as at 0 V (DC sweep of EN at fast_hot). EN draws 7.9 to 17.3 nA from a driver 0.9 to 1 ms after it goes low (enable_toggle, all five corners), and settles at most 750 us after release (enable_settle, slow_hot). The model costs CPU time. The window bench at slow_cold takes 104 s and hbm_powerdown about 450 s at each corner.
+
+After a power-down with EN released, EN now lags the rail by up to 1.07 V during the next zap, where it lagged by 0.81 V before, and the rail peaks at 3.52 V against 3.45 V (hbm_powerdown, slow_hot). The 5.0 V row keeps a wide margin.
+
+EN draws more than its settled current just after it goes low, while the stack's channel charge settles. A scratch deck of the same edge at tt read 21.8 nA at 100 us, 13.6 nA at 300 us and 12.2 nA at 1 ms. An IDDQ measurement should therefore wait about 1 ms after EN goes low.
 
 Disabled release is slow
 ------------------------

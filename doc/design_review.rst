@@ -71,9 +71,114 @@ The plan was reviewed before any circuit was designed. The findings below were w
      - No bench ever drives EN low. With S_EN left out, every row still passes, and on the tester a 10 ns rail edge fires the shunt for microseconds.
      - Serious
      - The disable bench drives EN low through 1 kOhm and applies a 10 ns rail edge.
-     - Project rows disable_release and disable_pull at every corner. disable_pull is met. disable_release is missed at 291 to 444 ns against 200 ns and stands in signoff/pending, because the fix needs EN to reach the driver.
+     - Project rows disable_release and disable_pull at every corner. The fix that met disable_release is P3 below.
    * - S2
      - EN driven low, released, and the rail powered down within 10 us leaves the EN MIM charged, so EN is carried to about -3 V and the next zap finds S_EN on.
      - Serious
      - An NMOS from VDD to EN with its gate on VSS catches EN about half a volt below VSS, and the DET-gated keeper lifts EN within nanoseconds of a zap.
      - Project row hbm_powerdown at every corner, which zaps 20 ns after such a power-down.
+
+Second revision
+---------------
+
+The plan's second revision (EN into the driver, a weak EN pull-up, window_release, the drawn shunt with a script-written extraction, and the planted faults) was reviewed in the same way by one reader who had no part in it. Its findings are R12 to R18. P1 to P3 are the three repairs of the first cut that the revision asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - The shunt schematic's estimated straps and spines are ideal elements, so LVS refuses it, and the 80 finger nets of the schematic no longer match an extraction whose resistors signoff shorts.
+     - Serious
+     - The shunt's schematic holds the forty fingers directly on VDD and VSS. Magic's capacitances come from a configuration of their own with no ``extracted`` key, and both sign-off configurations simulate the extraction script's netlist.
+     - lvs of the shunt's configuration (40 devices and 3 ports match), and every bench of signoff/patch.toml running on the drawn shunt.
+   * - R13
+     - shunt_iv forced 5 V through 0.5 Ohm, so a quarter shunt never reached 1.2 A and its measure voided the run, which is no catch.
+     - Serious
+     - shunt_iv is forced from 17 V through 4 Ohm. 15 V reached only 2.47 A on the drawn shunt, short of the 2.5 A of a 4 kV zap. The quarter width is planted in the layout script, the schematic and the extraction script together.
+     - fault_quarter_shunt, caught by hbm_typical. A quarter shunt reaches 1.2 A at 7.35 V in shunt_iv at tt. The model half, fault_quarter_shunt_model, waits for the model and is listed in signoff/pending.
+   * - R14
+     - Once a cell is drawn its simulations use the extraction of its GDS, so a fault planted in its schematic alone changes nothing.
+     - Serious
+     - A drawn cell's fault goes into its layout script, and into its schematic where LVS compares the size, with a build that redraws and re-extracts.
+     - fault_quarter_shunt patches the shunt's layout script, schematic and extraction script and rebuilds with ``make extract``. fault_detector_resistor patches the detector's schematic while the detector is schematic, and moves to its layout script when it is drawn (listed in signoff/pending under patch_detector).
+   * - R15
+     - Magic's flat extraction of the whole clamp renames the fingers, so benches that read them by name die there, and the top straps enter no row.
+     - Minor
+     - The whole clamp's row comes from a bench that reads only the rail and the supply, and the top straps are kept at 20 mOhm or less by calculation.
+     - Not built. The whole clamp is not drawn yet and is listed in signoff/pending under patch_clamp.
+   * - R16
+     - Leakage and subthreshold devices spread by thousands over the corners, and rhigh would need 150 to 400 MOhm, so only a PMOS in strong inversion with W/L near 1e-4 fits an EN pull-up of 2.9 to 20 nA.
+     - Minor
+     - The kit's HV PMOS stops at L = 10 um, and the plan's gate on VSS left 3.7 pF of channel to refill after every power-up, which failed standby_power. The pull-up is 250 devices of 0.3/10 um in series with their gates fed from EN through about 1 MOhm, and a latch takes EN to the rail once the stack has lifted it past about 1 V (see C1 to C5 below). Pull is worst at fast_cold and settling at slow_hot, not at the corners the finding expected.
+     - Project rows enable_settle and disable_pull at every corner, both from the enable_settle bench.
+   * - R17
+     - A layout fault whose build runs the strict extraction script stops on the open drain, and a run that errors is no catch.
+     - Minor
+     - The layout fault's build redraws the GDS only.
+     - fault_shunt_layout (one finger's drain via stack left out, ``make gds``), caught by lvs:patch_shunt.
+   * - R18
+     - After a power-down with EN released, EN lags VDD by 0.5 to 0.66 V in the first nanoseconds of a zap, so the new EN device on N2 conducts while N2 must stay low.
+     - Minor
+     - None needed. The hbm_powerdown bench prints N2 and GATE 3 ns into the zap.
+     - Project row hbm_powerdown at every corner, with the figures n2_3ns_v and gate_3ns_v.
+   * - P1
+     - The window bench reported a clamp that never releases as a 20 us window, which passes hbm_window.
+     - Serious
+     - The bench prints on_ns and release_us only when the rail stays above 0.9·vdd for the last 5 us of the run, so a clamp stuck on fails both rows.
+     - Rows hbm_window and window_release (project, at most 10 us) at every corner.
+   * - P2
+     - A floating EN that a tester releases on a powered rail returned to enabled only through leakage, in seconds, and a zap in that time found the clamp disabled.
+     - Serious
+     - The EN pull-up stack and latch of R16.
+     - Project row enable_settle (at most 1 ms) at every corner.
+   * - P3
+     - With EN low a 10 ns rail edge still fired the shunt through C_gc for 0.3 to 0.45 us, because the INV2 MIM held N2 low.
+     - Serious
+     - The driver gained the port EN and an 8 um PMOS from VDD to N2 gated by EN.
+     - Project row disable_release (at most 200 ns) at every corner, and hbm_powerdown for the case of R18.
+
+Change to the enable gate
+-------------------------
+
+The enable gate that P2 brought departs from the plan, so it was reviewed by one reader who had no part in it, with the specification, the plan and the circuit. The reader ran scratch benches of their own on the schematic, one bench at one corner at a time. The gate was then changed for C1 to C3 as the design note "EN edges stopped the simulator" describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A tester drives EN high from power-up and then low through 1 kOhm with a 10 ns edge. ngspice stops with a time step too small at tt, slow_cold and fast_cold, and no bench drove EN from high to low.
+     - Serious
+     - The stack's gates are fed through about 1 MOhm of rhigh, the keeper is one device, and the stack uses the kit's non-quasi-static model.
+     - The enable_toggle bench (EN high, low, high, released) and its project rows entry_pull and enable_hold at every corner.
+   * - C2
+     - On every EN edge the quasi-static model pulls the stack's inner nodes 5 to 8 V below VSS, beyond what an hv device stands, though a real floating node would stop near EN plus a threshold.
+     - Minor
+     - The non-quasi-static model of C1. On the same edge at tt the first, middle and last inner nodes stay at or above 1.2 V.
+     - A scratch run of the falling edge at tt with the present gate. No row bounds inner node voltages.
+   * - C3
+     - The latch tripped at one NMOS threshold, 0.59 to 0.73 V. With EN held at 0.4 V, a usual CMOS low level, the supply current at fast_hot rose from 35 nA to 189 nA, which an IDDQ test reads as a defect.
+     - Minor
+     - The latch NMOS is 0.3/2 um, so the trip point is near 1 V, and the supply current at 0.4 V equals that at 0 V. The datasheet asks for a low level of at most 0.4 V.
+     - A DC sweep of EN at fast_hot. No row holds it.
+   * - C4
+     - After IDDQ entry EN draws up to 21 nA for the first 100 us, above the 20 nA that disable_pull sets on the settled current.
+     - Minor
+     - None in the circuit. The IDDQ measurement waits about 1 ms after EN goes low, which the README states.
+     - Row entry_pull, 0.9 to 1 ms after the edge, at every corner.
+   * - C5
+     - The stack made the ramp, step and standby benches 15 to 60 times slower, as they ran without KLU.
+     - Minor
+     - signoff/patch.toml sets KLU for every bench.
+     - The CI log, which prints the time of the whole run.
