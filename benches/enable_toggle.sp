@@ -11,7 +11,9 @@ XWEN EN 0 cparasitic c=50f
 .param entry=200u leave={entry+1m} release={leave+100u} stop={release+100u}
 
 * bench switch
-.model relay sw vt=0.5 vh=0 ron=0.01 roff=1e15
+* 10 Ohm on and 1 TOhm off. A 10 mOhm switch in series with the 1 kOhm driver stopped the
+* simulator on a time step too small at the start of EN's rising edge.
+.model relay sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * supply
 VSUPPLY SOURCE 0 pwl(0 0 10u {vdd})
