@@ -65,13 +65,17 @@ EN edges stopped the simulator
 
 A review of the enable gate above drove EN as a tester would, high from power-up and then low through 1 kOhm with a 10 ns edge. ngspice stopped with a time step too small 100 to 150 ns after the edge at tt, slow_cold and fast_cold. No row had caught it, because every bench started with EN already low. The stack's inner nodes, which float while the stack is off, followed its gates several volts below VSS. The review also found that the latch inverter tripped at 0.6 to 0.7 V, so a driver holding EN at a 0.4 V low level drew 189 nA of supply current at fast_hot.
 
-Three changes were tried on a new bench, enable_toggle, which drives EN high, low and high again with 10 ns edges and then releases it. About 1 MOhm of rhigh between EN and the stack's gates let the falling edge run, but the rising edge still stopped at fast_hot, and with one keeper in place of four it stopped at fast_cold and slow_hot instead. A longer latch NMOS (0.3/10 um) ran at fast_hot but raised the trip point to 1.2 to 1.4 V and the settling time at slow_hot to 894 us, too close to 1 ms. Smaller time steps, trapezoidal integration and the default node tolerance each moved the failure to another corner or edge, so the solver options were no fix.
+The enable_toggle bench now drives EN high, low and high again with 10 ns edges and then releases it. The fixes were judged on it and on enable_settle, at the five corners and the five crossings (signoff sim, one bench at one corner).
 
-The cause is the quasi-static model. The channel charge of a stack this long takes about a millisecond to follow its gates, and the quasi-static model places it at once, so every inner node is pulled at the same instant. The kit's non-quasi-static model (rfmode = 1) on the 250 stack devices runs enable_toggle at all five corners, with the gate resistor, one keeper and a 0.3/2 um latch NMOS. The trip point is near 1 V (0.96 V at fast_hot), and with EN held at 0.4 V the supply current at fast_hot is 34.7 nA, the same as at 0 V (DC sweep of EN at fast_hot). EN draws 7.9 to 17.3 nA from a driver 0.9 to 1 ms after it goes low (enable_toggle, all five corners), and settles at most 750 us after release (enable_settle, slow_hot). The model costs CPU time. The window bench at slow_cold takes 104 s and hbm_powerdown about 450 s at each corner.
+About 1 MOhm of rhigh between EN and the stack's gates lets the falling edge run at every corner, and the inner nodes now stay at or above 1.2 V (first, middle and last node, tt). A 0.3/2 um latch NMOS puts the trip point near 1 V (0.96 V at fast_hot), and with EN held at 0.4 V the supply current at fast_hot is 34.7 nA, the same as at 0 V (DC sweep of EN at fast_hot). A 0.3/10 um NMOS raised the trip point to 1.2 to 1.4 V and the settling time at slow_hot to 894 us, too close to 1 ms, so it was not kept. The latch keeper is one 0.3/10 um device behind about 1 MOhm, so EN rises at a few volts a microsecond when the latch trips.
 
-After a power-down with EN released, EN now lags the rail by up to 1.07 V during the next zap, where it lagged by 0.81 V before, and the rail peaks at 3.52 V against 3.45 V (hbm_powerdown, slow_hot). The 5.0 V row keeps a wide margin.
+The rising edge was harder. Three causes were found and two removed.
 
-EN draws more than its settled current just after it goes low, while the stack's channel charge settles. A scratch deck of the same edge at tt read 21.8 nA at 100 us, 13.6 nA at 300 us and 12.2 nA at 1 ms. An IDDQ measurement should therefore wait about 1 ms after EN goes low.
+- The bench switch that releases the driver had 10 mOhm on and 1 POhm off. In series with the 1 kOhm driver it stopped the run at the first point of the rising edge, and so did a plain 1 mOhm resistor in its place. The switch is now 10 Ohm on and 1 TOhm off.
+- The kit's non-quasi-static model (rfmode = 1) on the stack ran the rising edge at the five corners, but enable_settle then stopped as the latch tripped at four of the ten corners, and two stayed after the keeper resistor and the switch fix. It also doubled the time of every bench, to 450 s of CPU for one hbm_powerdown run. It was not kept.
+- With the quasi-static stack, the gate and keeper resistors and the 10 Ohm switch, enable_settle runs at all ten corners, and enable_toggle at the five corners. At fast_hot_low, fast_hot_short and slow_hot_long it still stops at the first point of the rising edge. In scratch runs, moving the edge by 0.3 us and changing the solver settings (time step, integration method, node tolerance) each moved the failure to other corners or edges rather than removing it. Removing the stack removes it. The crossings are listed in signoff/pending for this.
+
+EN draws more than its settled current just after it goes low, while the stack's channel charge settles. A scratch deck of the same edge at fast_cold read 20.9 nA at 100 us, 17.5 nA at 300 us and 17.3 nA at 1 ms. An IDDQ measurement should therefore wait about 1 ms after EN goes low.
 
 Disabled release is slow
 ------------------------
@@ -131,4 +135,4 @@ The planted fault fault_detector_resistor cuts the detector's rhigh to a tenth, 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). Every row and budget held there except disable_release, which is missed as at the five corners, at 294 to 455 ns against 200 ns. Its worst case, 455 ns (signoff sim, disable bench, fast_hot_low), lies beyond the 444 ns of fast_hot. fast_hot_low also gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), where fast_hot_short gives 1.226 V, and the longest window release, 5.5 us (window bench). It is the first case to rerun after a change to the driver.
+Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the present design every row and budget holds there except entry_pull and enable_hold, whose bench stops at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), and the longest window release, 6.1 us (window bench). slow_hot_long gives the slowest enable_settle, 550 us.

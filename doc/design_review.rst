@@ -146,7 +146,7 @@ The plan's second revision (EN into the driver, a weak EN pull-up, window_releas
 Change to the enable gate
 -------------------------
 
-The enable gate that P2 brought departs from the plan, so it was reviewed by one reader who had no part in it, with the specification, the plan and the circuit. The reader ran scratch benches of their own on the schematic, one bench at one corner at a time. The gate was then changed for C1 to C3 as the design note "EN edges stopped the simulator" describes.
+The enable gate that P2 brought departs from the plan, so it was reviewed by one reader who had no part in it, with the specification, the plan and the circuit. The reader ran scratch benches on the schematic, one bench at one corner at a time. The gate was then changed for C1 to C3 as the design note "EN edges stopped the simulator" describes.
 
 .. list-table::
    :header-rows: 1
@@ -160,20 +160,20 @@ The enable gate that P2 brought departs from the plan, so it was reviewed by one
    * - C1
      - A tester drives EN high from power-up and then low through 1 kOhm with a 10 ns edge. ngspice stops with a time step too small at tt, slow_cold and fast_cold, and no bench drove EN from high to low.
      - Serious
-     - The stack's gates are fed through about 1 MOhm of rhigh, the keeper is one device, and the stack uses the kit's non-quasi-static model.
+     - The stack's gates are fed through about 1 MOhm of rhigh, the latch keeper is one device behind about 1 MOhm, and the bench switch that releases the driver is 10 Ohm rather than 10 mOhm. At three of the crossings ngspice still stops at the first point of EN's rising edge, which is listed in signoff/pending.
      - The enable_toggle bench (EN high, low, high, released) and its project rows entry_pull and enable_hold at every corner.
    * - C2
      - On every EN edge the quasi-static model pulls the stack's inner nodes 5 to 8 V below VSS, beyond what an hv device stands, though a real floating node would stop near EN plus a threshold.
      - Minor
-     - The non-quasi-static model of C1. On the same edge at tt the first, middle and last inner nodes stay at or above 1.2 V.
-     - A scratch run of the falling edge at tt with the present gate. No row bounds inner node voltages.
+     - The gate resistor of C1. On the same edge the first, middle and last inner nodes stay at or above 1.2 V.
+     - Scratch runs of the falling edge at tt and fast_cold with the present gate. No row bounds inner node voltages.
    * - C3
      - The latch tripped at one NMOS threshold, 0.59 to 0.73 V. With EN held at 0.4 V, a usual CMOS low level, the supply current at fast_hot rose from 35 nA to 189 nA, which an IDDQ test reads as a defect.
      - Minor
-     - The latch NMOS is 0.3/2 um, so the trip point is near 1 V, and the supply current at 0.4 V equals that at 0 V. The datasheet asks for a low level of at most 0.4 V.
+     - The latch NMOS is 0.3/2 um, so the trip point is near 1 V, and the supply current at 0.4 V equals that at 0 V. The README states a low level of at most 0.4 V.
      - A DC sweep of EN at fast_hot. No row holds it.
    * - C4
-     - After IDDQ entry EN draws up to 21 nA for the first 100 us, above the 20 nA that disable_pull sets on the settled current.
+     - After IDDQ entry EN draws up to 21 nA for the first 100 us at fast_cold, above the 20 nA that disable_pull sets on the settled current.
      - Minor
      - None in the circuit. The IDDQ measurement waits about 1 ms after EN goes low, which the README states.
      - Row entry_pull, 0.9 to 1 ms after the edge, at every corner.
