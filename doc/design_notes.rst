@@ -58,7 +58,7 @@ A single 0.3/10 um keeper lifted EN and the stack's gates in about a microsecond
 
 The pull-up current also needs a settled rail. In the disable bench, 15 to 20 us after the rail edge, the driver current read 44.6 nA at fast_hot against 13.9 nA settled, so disable_pull now takes its figure from the enable_settle bench, 1.5 to 2 ms after power-up.
 
-The long stack slowed the simulator's default sparse solver about a hundredfold in the window bench. Every bench of signoff/patch.toml now runs with KLU, which the configuration sets. The step bench at tt took 388 s of CPU without it and 24 s with it, with the same figures (signoff sim, step bench, tt). With the 250 devices the supply current of the standby bench is resolved only to about 0.1 to 0.3 nA. The standby bench at tt reads 0.34 nA and 1.12 nW, where the first cut read 0.71 nW.
+The long stack slowed the simulator's default sparse solver about a hundredfold in the window bench. Every bench of signoff/patch.toml now runs with KLU, which the configuration sets. The step bench at tt took 388 s of CPU without it and 24 s with it, with the same figures (signoff sim, step bench, tt). With the 250 devices the supply current of the standby bench is resolved only to about 0.1 to 0.3 nA. The standby bench at tt read 0.34 nA and 1.12 nW with that gate, and reads 0.39 nW with the present one (make check), where the first cut read 0.71 nW.
 
 EN edges stopped the simulator
 ------------------------------
@@ -100,7 +100,7 @@ With EN driven low, a 10 ns rail edge still fires the shunt. C_gc lifts GATE and
 
 The disabled and zap-tail states look alike to the driver, since both hold the rail near 0.9 V with N2 low, so the fix needs EN itself to reach the driver. The driver now has the port EN and an 8 um PMOS from VDD to N2 gated by EN. With EN low it lifts N2 as the rail rises, and the disable bench gives 96 to 138 ns, slow_cold best and fast_hot worst. A 4 um device gave 124 to 175 ns. The device only has the 0.85 V that the firing shunt leaves on the rail, so the wider one was kept for margin.
 
-After a power-down with EN released, EN lags the rail by up to 0.55 to 0.66 V in the first nanoseconds of the next zap, and the new device conducts while N2 must stay low. The hbm_powerdown bench shows N2 at 0.18 to 0.30 V and GATE at 1.7 to 2.1 V 3 ns into the zap, and the rail peaks at 3.45 V at slow_hot as before (hbm_powerdown bench, all five corners).
+After a power-down with EN released, EN lags the rail by up to 0.55 to 0.66 V in the first nanoseconds of the next zap, and the new device conducts while N2 must stay low. The hbm_powerdown bench shows N2 at 0.20 to 0.32 V and GATE at 1.7 to 2.1 V 3 ns into the zap, and the rail peaks at 3.47 V at slow_hot, 5 mV above the plain zap (make check, all five corners, with the present enable gate and the drawn shunt).
 
 Negative leakage reading
 ------------------------
