@@ -11,8 +11,8 @@ XWEN EN 0 cparasitic c=50f
 .param release=2m stop={release+2m}
 
 * bench switch
-* 10 Ohm on and 1 TOhm off. A 10 mOhm switch in series with the 1 kOhm driver stopped the
-* simulator on a time step too small at the start of EN's rising edge.
+* 10 Ohm on and 1 TOhm off, as in the enable_toggle bench, where a 10 mOhm switch in series
+* with the 1 kOhm driver stopped the simulator on a time step too small.
 .model relay sw vt=0.5 vh=0 ron=10 roff=1e12
 
 * supply
