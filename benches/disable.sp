@@ -19,7 +19,7 @@ RSUPPLY SOURCE VDD 100
 .options method=gear
 
 .control
-save v(vdd) v(xdut.det) i(vdriver)
+save v(vdd) v(xdut.det)
 foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
   save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
 end

@@ -23,7 +23,6 @@ XPU EN DET VDD VDD sg13_hv_pmos w=1u l=0.45u
 * The gates follow EN rather than VSS, so the stack is off and holds no channel charge once
 * EN is high. With its gates on VSS its 3.7 pF of channel would have to fill through its own
 * nanoamps after every power-up, and would draw that for about a millisecond.
-
 XUP1 PULL1 GATE_PULL VDD VDD sg13_hv_pmos w=0.3u l=10u
 XUP2 PULL2 GATE_PULL PULL1 VDD sg13_hv_pmos w=0.3u l=10u
 XUP3 PULL3 GATE_PULL PULL2 VDD sg13_hv_pmos w=0.3u l=10u
