@@ -1,28 +1,26 @@
 PATCH 2 kV HBM zap onto the unpowered rail
 .include ../ip/patch_clamp.sp
+.include hbm_source.inc
 
 * clamp, EN floating
 XDUT VDD 0 EN patch_clamp
 XWEN EN 0 cparasitic c=50f
 
 * HBM source
-* 8.9 uH rather than the usual 7.5 uH gives the specified 10 ns rise, because the
-* 150 ns decay runs during the rise.
-CHBM CHARGE 0 100p ic=2000
-LHBM CHARGE SERIES 8.9u
-RHBM SERIES PROBE 1.5k
+.param zap_v=2000
+XHBM PROBE 0 hbm_source charge_v={zap_v}
 VHBM PROBE VDD 0
 
 * same source into a short
-CSHORT SHORT_CHARGE 0 100p ic=2000
-LSHORT SHORT_CHARGE SHORT_SERIES 8.9u
-RSHORT SHORT_SERIES SHORT_PROBE 1.5k
+XSHORT SHORT_PROBE 0 hbm_source charge_v={zap_v}
 VSHORT SHORT_PROBE 0 0
 
 .control
 save v(vdd) v(xdut.gate) v(en) i(vhbm) i(vshort)
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  save @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 tran 0.05n 2u 0 1n uic
 
@@ -50,15 +48,19 @@ meas tran en_lag_peak_v max en_lag
 
 * waveforms for the finger and ringing figures
 let ishunt = 0
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  let ishunt = ishunt + @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  let ishunt = ishunt + @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 meas tran shunt_peak_a max ishunt
 set wr_singlescale
 set wr_vecnames
 wrdata hbm_rail.txt v(vdd) i(vhbm)
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  wrdata hbm_finger{$finger}.txt @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  wrdata hbm_finger{$&finger}.txt @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 PATCH 2 kV HBM zap just after a power-down with EN held low
 .include ../ip/patch_clamp.sp
+.include hbm_source.inc
 
 * clamp
 XDUT VDD 0 EN patch_clamp
@@ -30,11 +31,8 @@ SDRIVER PIN EN DRIVER_ON 0 relay
 VDRIVER_ON DRIVER_ON 0 pwl(0 1 {release} 1 {release+10n} 0)
 
 * HBM source
-* The same 100 pF, 8.9 uH, 1.5 kOhm network as the HBM bench, switched onto the
-* rail at the zap.
-CHBM CHARGE 0 100p ic=2000
-LHBM CHARGE SERIES 8.9u
-RHBM SERIES PROBE 1.5k
+* switched onto the rail at the zap
+XHBM PROBE 0 hbm_source
 SHBM PROBE ZAP HBM_ON 0 relay
 VHBM_ON HBM_ON 0 pwl(0 0 {zap} 0 {zap+1n} 1)
 VHBM ZAP VDD 0
@@ -47,13 +45,17 @@ VHBM ZAP VDD 0
 
 .control
 save v(vdd) v(en) v(xdut.det) v(xdut.gate) v(xdut.xdriver.n2) i(vhbm)
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  save @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 tran 2n $&stop 0 2n uic
 let ishunt = 0
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  let ishunt = ishunt + @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  let ishunt = ishunt + @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 
 * state just before the zap

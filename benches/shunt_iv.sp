@@ -23,8 +23,10 @@ RSUPPLY SUPPLY RAIL_OFF 100
 
 .control
 save v(rail_on) i(vforce)
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  save @n.xoff.xf{$finger}.nsg13_hv_nmos[ide]
+let finger = 1
+while finger <= 40
+  save @n.xoff.xf{$&finger}.nsg13_hv_nmos[ide]
+  let finger = finger + 1
 end
 tran 10n 40u 0 20n
 
@@ -45,8 +47,10 @@ wrdata shunt_iv.txt v(rail_on) ion
 * The drain currents of the fingers are summed because the supply current through the
 * milliohm bus resistors resolves only a few pA at 3 V, which is the whole leakage at slow_cold.
 let ileak = 0
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  let ileak = ileak + @n.xoff.xf{$finger}.nsg13_hv_nmos[ide]
+let finger = 1
+while finger <= 40
+  let ileak = ileak + @n.xoff.xf{$&finger}.nsg13_hv_nmos[ide]
+  let finger = finger + 1
 end
 meas tran leak avg ileak from=30u to=40u
 let leak_na = leak * 1e9

@@ -11,13 +11,17 @@ RSUPPLY SOURCE VDD 100
 
 .control
 save v(vdd) v(xdut.gate)
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  save @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  save @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 tran 10n 60u 0 10n
 let ishunt = 0
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  let ishunt = ishunt + @n.xdut.xshunt.xf{$finger}.nsg13_hv_nmos[ids]
+let finger = 1
+while finger <= 40
+  let ishunt = ishunt + @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
+  let finger = finger + 1
 end
 
 * 2 us after each edge to the next edge or the end
