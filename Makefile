@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all gds extract picture sim zap test signoff check crossings clean
+.PHONY: all gds extract picture plots sim zap test signoff check crossings clean
 
 all: extract
 
@@ -22,6 +22,18 @@ extract: gds
 # layout picture for the documentation
 picture: gds
 	$(KLAYOUT) layout/picture.py
+
+# datasheet plots, each from its own runs at three corners
+PLOT_BENCHES := hbm ramp shunt_iv
+PLOT_CORNERS := slow_hot,tt,fast_cold
+PLOT_JOBS ?= 2
+
+plots: all
+	rm -rf build/plots
+	for bench in $(PLOT_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS) --out build/plots/$$bench || exit 1; \
+	done
+	python3 -m plots.datasheet build/plots doc
 
 # one bench at one corner, no mismatch samples
 sim:

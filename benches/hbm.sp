@@ -57,6 +57,7 @@ meas tran shunt_peak_a max ishunt
 set wr_singlescale
 set wr_vecnames
 wrdata hbm_rail.txt v(vdd) i(vhbm)
+wrdata hbm_gate.txt v(xdut.gate)
 let finger = 1
 while finger <= 40
   wrdata hbm_finger{$&finger}.txt @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]

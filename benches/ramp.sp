@@ -28,5 +28,10 @@ let peak_shunt_ua = peak_shunt * 1e6
 echo "peak_shunt_ua = $&peak_shunt_ua"
 meas tran low_until when v(vdd)=1.5 rise=1
 meas tran gate_low_peak_v max v(xdut.gate) from=0 to=$&low_until
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_shunt.txt v(vdd) ishunt
 .endc
 .end
