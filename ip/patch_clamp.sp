@@ -1,4 +1,8 @@
 * PATCH clamp
+.include patch_detector.sp
+.include patch_enable.sp
+.include patch_driver.sp
+.include patch_shunt.sp
 
 .subckt patch_clamp VDD VSS EN
 
@@ -6,10 +10,5 @@ XDETECTOR DET VDD VSS patch_detector
 XENABLE EN DET VDD VSS patch_enable
 XDRIVER DET EN GATE VDD VSS patch_driver
 XSHUNT GATE VDD VSS patch_shunt
-
-* wire loads
-XWDET DET VSS cparasitic c=20f
-XWGATE GATE VSS cparasitic c=150f
-XWEN EN VSS cparasitic c=10f
 
 .ends patch_clamp

@@ -1,0 +1,244 @@
+# PATCH clamp layout: the four drawn cells in one row between a VSS bus and a VDD bus
+import math
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from extract_shunt import read_kit  # noqa: E402
+
+GDS_FOLDER = os.environ.get("CLAMP_GDS_FOLDER", "build/gds")
+GDS = os.path.join(GDS_FOLDER, "patch_clamp.gds")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech")
+
+# row, left to right
+# The shunt is mirrored so that its GATE stub faces the driver, and the enable gate and the
+# detector so that their DET and EN pins face the driver.
+ROW = [("patch_shunt", True), ("patch_driver", False), ("patch_enable", True), ("patch_detector", True)]
+CHANNEL = 6.0
+
+# supply buses on TopMetal2, overlapping the cells' own supply bands
+BUS = 12.0
+BUS_OVERLAP = 2.0
+STRAP_BAR = 20.0
+STRAP_GAP = 2.5
+GRID = 0.005
+
+# enable gate supply
+# Its supply bands are Metal2, so via farms from Metal2 to TopMetal2 join them to the buses.
+FARM_HEIGHT = 12.0
+FARM_GAP = 2.0
+
+# signal wires
+WIRE = 1.0
+DET_TRACK_GAP = 2.0
+
+LAYERS = {
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("patch_clamp")
+
+
+def fail(message):
+    # KLayout exits with status 0 on a SystemExit that carries a message.
+    print(f"error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def layer(name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pin(metal, name, x1, y1, x2, y2):
+    box(metal, x1, y1, x2, y2)
+    box(metal + ".pin", x1, y1, x2, y2)
+    top.shapes(layer(metal + ".text")).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def pcell(name, **parameters):
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        fail(f"library SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
+    return cell
+
+
+def via_rows(length, size, space, enclosure):
+    return int((length - 2 * enclosure + space) // (size + space) + 1e-9)
+
+
+def read_cell(name):
+    path = os.path.join(GDS_FOLDER, name + ".gds")
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; draw the cell first")
+    options = pya.LoadLayoutOptions()
+    options.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
+    layout.read(path, options)
+    cell = layout.cell(name)
+    if cell is None:
+        fail(f"{path} has no cell {name}")
+    return cell
+
+
+def pins(cell, transformation):
+    """Each labelled pin of a cell as a box in the clamp's coordinates, by name."""
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != TEXT_DATATYPE:
+            continue
+        shapes = cell.shapes(layout.layer(info.layer, PIN_DATATYPE))
+        for text in cell.shapes(index).each():
+            if not text.is_text():
+                continue
+            point = text.text.trans.disp.to_dtype(layout.dbu)
+            boxes = [shape.dbbox() for shape in shapes.each() if shape.dbbox().contains(point)]
+            if len(boxes) > 1:
+                fail(f"{cell.name} label {text.text.string} is on {len(boxes)} pin shapes")
+            if boxes:
+                found[text.text.string] = (info.layer, transformation * boxes[0])
+    return found
+
+
+# cells in a row, bottoms aligned
+placed = {}
+x = 0.0
+for name, mirrored in ROW:
+    cell = read_cell(name)
+    extent = cell.dbbox()
+    if mirrored:
+        transformation = pya.DCplxTrans(1, 0, False, x + extent.right, -extent.bottom) * pya.DCplxTrans(pya.DTrans.M90)
+    else:
+        transformation = pya.DCplxTrans(1, 0, False, x - extent.left, -extent.bottom)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(transformation.s_trans())))
+    top_metal = pya.Region(cell.begin_shapes_rec(layer("TopMetal2"))).bbox().to_dtype(layout.dbu)
+    placed[name] = {"box": transformation * extent, "pins": pins(cell, transformation),
+                    "top_metal": transformation * top_metal}
+    x += extent.width() + CHANNEL
+row_right = x - CHANNEL
+row_top = max(cell["box"].top for cell in placed.values())
+
+# supply buses
+kit = read_kit(os.path.join(KIT, "parasitics", "itf", "sg13g2_typ.itf"),
+               os.path.join(KIT, "ngspice", "models", "resistors_mod.lib"))
+vss_bus = (-BUS, BUS_OVERLAP)
+vdd_bus = (row_top - BUS_OVERLAP, row_top + BUS)
+box("TopMetal2", 0, vss_bus[0], row_right, vss_bus[1])
+box("TopMetal2", 0, vdd_bus[0], row_right, vdd_bus[1])
+pin("TopMetal2", "VSS", 0, vss_bus[0], row_right, vss_bus[0] + BUS / 2)
+pin("TopMetal2", "VDD", 0, vdd_bus[1] - BUS / 2, row_right, vdd_bus[1])
+
+# straps from the shorter cells' VDD bands up to the bus
+# TopMetal2 wider than 30 um needs slits, so each strap is a row of bars, and its resistance runs
+# from the top of the band to the bus.
+def strap(left, right, bottom, top_edge, length):
+    bars = math.ceil((right - left + STRAP_GAP) / (STRAP_BAR + STRAP_GAP))
+    bar = math.floor((right - left - (bars - 1) * STRAP_GAP) / bars / GRID) * GRID
+    for index in range(bars):
+        x = left + index * (bar + STRAP_GAP)
+        box("TopMetal2", x, bottom, right if index == bars - 1 else x + bar, top_edge)
+    return length / (bars * bar) * kit.sheet["TopMetal2"]
+
+
+straps = {}
+for name in ("patch_shunt", "patch_detector"):
+    band = placed[name]["pins"]["VDD"][1]
+    metal = placed[name]["top_metal"]
+    straps[name] = strap(metal.left, metal.right, band.bottom, vdd_bus[0] + BUS_OVERLAP, vdd_bus[0] - band.top)
+straps["patch_driver"] = 0.0
+
+
+# enable gate via farms, above its VDD band and under the VSS bus
+def farm(left, right, bottom, top_edge):
+    width, height = right - left, top_edge - bottom
+    stack = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal2",
+                  vn_columns=via_rows(width, 0.19, 0.29, 0.1), vn_rows=via_rows(height, 0.19, 0.29, 0.1),
+                  vt1_columns=via_rows(width, 0.42, 0.42, 0.5), vt1_rows=via_rows(height, 0.42, 0.42, 0.5),
+                  vt2_columns=via_rows(width, 0.9, 1.06, 0.6), vt2_rows=via_rows(height, 0.9, 1.06, 0.6))
+    top.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans((left + right) / 2, (bottom + top_edge) / 2)))
+    cuts = {
+        "Via2": via_rows(width, 0.19, 0.29, 0.1) * via_rows(height, 0.19, 0.29, 0.1),
+        "TopVia1": via_rows(width, 0.42, 0.42, 0.5) * via_rows(height, 0.42, 0.42, 0.5),
+        "TopVia2": via_rows(width, 0.9, 1.06, 0.6) * via_rows(height, 0.9, 1.06, 0.6),
+    }
+    return sum(kit.via[name] / count for name, count in cuts.items()) + 2 * kit.via["Via3"] / cuts["Via2"]
+
+
+enable = placed["patch_enable"]
+enable_box = enable["box"]
+vdd_band = enable["pins"]["VDD"][1]
+vss_band = enable["pins"]["VSS"][1]
+vdd_farm = (vdd_band.top + FARM_GAP, vdd_band.top + FARM_GAP + FARM_HEIGHT)
+vss_farm = (vss_bus[0] + 0.5, vss_bus[0] + 0.5 + BUS - 1.0)
+box("Metal2", vdd_band.left, vdd_band.bottom, vdd_band.right, vdd_farm[1])
+box("Metal2", vss_band.left, vss_farm[0], vss_band.right, vss_band.top)
+vdd_farm_ohm = farm(vdd_band.left, vdd_band.right, *vdd_farm)
+vss_farm_ohm = farm(vss_band.left, vss_band.right, *vss_farm)
+straps["patch_enable"] = vdd_farm_ohm + strap(vdd_band.left, vdd_band.right, vdd_farm[0], vdd_bus[0] + BUS_OVERLAP,
+                                              vdd_bus[0] - vdd_farm[1])
+
+# GATE, from the shunt's stub up the channel to the driver's pin
+_, stub = placed["patch_shunt"]["pins"]["GATE"]
+_, gate = placed["patch_driver"]["pins"]["GATE"]
+column = stub.right - WIRE / 2
+pad = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
+top.insert(pya.DCellInstArray(pad.cell_index(), pya.DTrans(column, stub.center().y)))
+box("Metal2", stub.right - 2 * WIRE, stub.bottom, stub.right, stub.top)
+box("Metal5", column - WIRE / 2, stub.center().y, column + WIRE / 2, gate.top)
+box("Metal5", column - WIRE / 2, gate.bottom, gate.right, gate.top)
+
+# EN and DET, in the channel between the driver and the enable gate
+driver_pins = placed["patch_driver"]["pins"]
+enable_pins = enable["pins"]
+channel = (placed["patch_driver"]["box"].right, enable_box.left)
+via = pcell("via_stack", b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1)
+columns = {"EN": channel[0] + CHANNEL / 3, "DET": channel[0] + 2 * CHANNEL / 3}
+det_track = vdd_farm[1] + DET_TRACK_GAP
+for net, column in columns.items():
+    ends = []
+    for pins_of in (driver_pins, enable_pins):
+        _, end = pins_of[net]
+        y = end.center().y
+        box("Metal3", min(end.left, column), end.bottom, max(end.right, column), end.top)
+        top.insert(pya.DCellInstArray(via.cell_index(), pya.DTrans(column, y)))
+        ends.append(y)
+    if net == "DET":
+        ends.append(det_track + WIRE / 2)
+    box("Metal4", column - WIRE / 4, min(ends), column + WIRE / 4, max(ends))
+
+# DET over the enable gate to the detector
+_, detector_det = placed["patch_detector"]["pins"]["DET"]
+detector_column = enable_box.right + CHANNEL / 2
+box("Metal4", columns["DET"] - WIRE / 4, det_track, detector_column + WIRE / 2, det_track + WIRE)
+box("Metal4", detector_column - WIRE / 2, detector_det.bottom, detector_column + WIRE / 2, det_track + WIRE)
+box("Metal2", detector_column - WIRE / 2, detector_det.bottom, detector_det.right, detector_det.top)
+det_via = pcell("via_stack", b_layer="Metal2", t_layer="Metal4", vn_columns=2, vn_rows=2)
+top.insert(pya.DCellInstArray(det_via.cell_index(), pya.DTrans(detector_column, detector_det.center().y)))
+
+# EN pin on its channel column, below the tracks
+en_column = columns["EN"]
+_, en_low = enable_pins["EN"]
+pin("Metal4", "EN", en_column - WIRE / 4, en_low.top + 1.0, en_column + WIRE / 4, en_low.top + 5.0)
+
+os.makedirs(GDS_FOLDER, exist_ok=True)
+layout.write(GDS)
+extent = top.dbbox()
+print(f"wrote {GDS}: {extent.width():.2f} um by {extent.height():.2f} um")
+
+# strap resistance at 27 C
+for name, ohm in straps.items():
+    print(f"VDD strap of {name}: {ohm * 1e3:.1f} mOhm")
+print(f"VSS via farm of patch_enable: {vss_farm_ohm * 1e3:.1f} mOhm")
