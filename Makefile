@@ -10,9 +10,10 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 all: extract
 
-# drawn shunt
+# drawn shunt and enable gate
 gds:
 	$(KLAYOUT) layout/patch_shunt.py
+	$(KLAYOUT) layout/patch_enable.py
 
 # Magic gives the capacitance, the script the named fingers and the bus ladder
 extract: gds
@@ -39,6 +40,7 @@ signoff: all
 	status=0; \
 	signoff run signoff/patch.toml -j $(JOBS) || status=1; \
 	signoff run signoff/patch_shunt.toml -j $(JOBS) || status=1; \
+	signoff run signoff/patch_enable.toml -j $(JOBS) || status=1; \
 	exit $$status
 
 check: test signoff
