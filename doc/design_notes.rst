@@ -132,6 +132,20 @@ Detector-resistor fault caught at the slow corners only
 
 The planted fault fault_detector_resistor cuts the detector's rhigh to a tenth, 87.6 kOhm at tt, so RC falls to about 0.13 us. RC alone would give a window of a few tens of nanoseconds. On a copy with the fault, the window bench gave on_ns of 485 ns at tt, 344 ns at slow_cold, 347 ns at slow_hot, 689 ns at fast_cold and 716 ns at fast_hot (signoff sim, window bench, each corner). With so short an RC the lag never reaches V_T, and N1 stays below 0.26 V. The shunt is held instead by C_gc and the INV2 MIM, which keeps N2 low until INV2's pull-ups lift it, the same path that sets the disabled release. The window bench therefore has a floor that the driver sets, not the detector. The fault fails hbm_window at slow_cold and slow_hot only, by about 100 ns. A driver that held N2 low for more than 450 ns at the slow corners would hide the fault, so the fault check (``signoff run signoff/patch.toml --only faults``) must be repeated after any change to INV2.
 
+Enable gate layout failed DRC
+-----------------------------
+
+The first drafts of the drawn enable gate failed the kit's deck in five ways, besides the spacing and area of wiring not yet finished (signoff run signoff/patch_enable.toml --only drc). The pSD of each stack row stopped 0.16 um short of the next row's (pSD.b, 190 errors). With a well tap only under the VDD strap, the lower rows lay more than 20 um from it (LU.a, 187 errors). The two rhigh resistors stood 0.34 um apart against 0.42 um of SalBlock space (Sal.b). The buried n-layers of the side taps and of the tap under the strap left a 0.02 um notch (NBL.b), and the drain pads of the latch devices were under the Metal1 area (M1.d). One pSD now covers the whole stack, the stack's well has taps along both sides as well as under the strap, the resistors stand 6.4 um apart, the buried layers are joined, and the drains have pads of their own. The deck then finds no violation.
+
+EN edges stopped the simulator after extraction
+-----------------------------------------------
+
+With Magic's extraction of the drawn enable gate, 279 fF of wiring, the enable_toggle bench stopped with a time step too small at the start of EN's rising edge at slow_hot and fast_cold, and at fast_hot_low and fast_hot_short, while it now ran at slow_hot_long (signoff sim, enable_toggle, each corner and crossing). entry_pull and enable_hold therefore failed at two of the five corners. The rest moved little. enable_settle rose from 449 to 471 us at slow_cold and from 281 to 294 us at fast_hot, and the pull current, disable_release and hbm_powerdown's peak rail moved by about 1 % or less (signoff sim, each against the schematic enable gate with the drawn shunt).
+
+No single extracted capacitor causes it. In scratch copies of the fast_cold deck, removing every capacitor of the enable gate's extraction, or only the 2.2 fF between EN and ENB, let the run through, but removing that capacitor at slow_hot did not. At fast_cold, 1 Ohm in series with the MIM and 100 Newton iterations a step (itl4) each still stopped. At slow_hot, 1 TOhm from every node to ground (rshunt) stopped at the falling edge instead.
+
+A truncation error tolerance of 1 (trtol, against 7 by default) ran enable_toggle at all five corners and all five crossings. At tt it moved the figures of every bench by under 2 %, most by under 0.5 %, and did not lengthen the runs, 148 s of CPU for the other benches against 154 s, and 220 s for hbm_powerdown against 219 s (signoff sim, tt). signoff/patch.toml now sets it for every bench.
+
 Crossings
 ---------
 

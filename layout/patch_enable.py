@@ -20,7 +20,6 @@ TAP = 1.0
 STRAP = 2.0
 TOP_ROW = BOTTOM_ROW + (len(ROW_COUNTS) - 1) * ROW_PITCH
 VDD_STRAP = TOP_ROW + STRIP_LENGTH + 0.52
-HEIGHT = VDD_STRAP + STRAP
 
 # resistors, turned so that their terminals face the VDD strap
 RESISTOR_WIDTH = 5.26
@@ -42,7 +41,7 @@ KEEP_TRACK = 35.2
 DET_TRACK = 34.4
 EN_RISER = 55.3
 
-# MIM, latch NMOS and negative clamp along the VSS strap
+# MIM, with the latch NMOS and the negative clamp below it
 MIM_LEFT = 56.0
 MIM_BOTTOM = 8.6
 MIM_SIDE = 25.8
