@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the clamp was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the named bench on the schematic.
+Each note records a failure met while the clamp was built, with its cause and the fix. Figures are from ``signoff sim`` runs of the named bench on the schematic, unless a note names a drawn cell's extraction.
 
 Supply ramp fired the shunt
 ---------------------------
@@ -144,9 +144,9 @@ With Magic's extraction of the drawn enable gate, 279 fF of wiring, the enable_t
 
 No single extracted capacitor causes it. In scratch copies of the fast_cold deck, removing every capacitor of the enable gate's extraction, or only the 2.2 fF between EN and ENB, let the run through, but removing that capacitor at slow_hot did not. At fast_cold, 1 Ohm in series with the MIM and 100 Newton iterations a step (itl4) each still stopped. At slow_hot, 1 TOhm from every node to ground (rshunt) stopped at the falling edge instead.
 
-A truncation error tolerance of 1 (trtol, against 7 by default) ran enable_toggle at all five corners and all five crossings. At tt it moved the figures of every bench by under 2 %, most by under 0.5 %, and did not lengthen the runs, 148 s of CPU for the other benches against 154 s, and 220 s for hbm_powerdown against 219 s (signoff sim, tt). signoff/patch.toml now sets it for every bench.
+A truncation error tolerance of 1 (trtol, against 7 by default) ran enable_toggle at all five corners and all five crossings. At tt it moved the figures of every bench by under 2 %, most by under 0.5 %, and did not lengthen the runs, 148 s of CPU for the other benches against 154 s, and 220 s for hbm_powerdown against 219 s (signoff sim, tt). signoff/patch.toml now sets it for every bench. With it every bench of that configuration ran at the five corners and met its rows there (signoff sim, no mismatch samples).
 
 Crossings
 ---------
 
-Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the present design every row and budget holds there except entry_pull and enable_hold, whose bench stops at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), and the longest window release, 6.1 us (window bench). slow_hot_long gives the slowest enable_settle, 550 us.
+Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the design before the enable gate was drawn every row and budget held there except entry_pull and enable_hold, whose bench stopped at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). On the drawn enable gate with trtol = 1 that bench runs at all five crossings (see "EN edges stopped the simulator after extraction"), and the other benches have not been rerun there. fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), and the longest window release, 6.1 us (window bench). slow_hot_long gives the slowest enable_settle, 550 us.
