@@ -1,0 +1,64 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+from plots.results import ResultsError, read_values, table, worse
+
+
+class WorstFigure(unittest.TestCase):
+    def test_upper_limit_takes_the_larger_in_both_orders(self):
+        row = {"max": 5.0}
+        self.assertEqual(worse(row, 3.1, 3.4), 3.4)
+        self.assertEqual(worse(row, 3.4, 3.1), 3.4)
+
+    def test_lower_limit_takes_the_smaller_in_both_orders(self):
+        row = {"min": 450.0}
+        self.assertEqual(worse(row, 1336.0, 2588.0), 1336.0)
+        self.assertEqual(worse(row, 2588.0, 1336.0), 1336.0)
+
+
+class Values(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        return path
+
+    def test_missing_run_fails(self):
+        with self.assertRaises(ResultsError):
+            read_values(self.folder / "none.csv")
+
+    def test_garbled_value_fails(self):
+        path = self.write("values.csv", "row,where,value,unit,netlist\nhbm_peak,tt,high,V,schematic\n")
+        with self.assertRaises(ResultsError):
+            read_values(path)
+
+    def test_samples_and_bias_points_fold_into_their_corner(self):
+        path = self.write("values.csv", "row,where,value,unit,netlist\n"
+                                        "finger_balance_mismatch,tt sample 1,1.2,%,extracted\n"
+                                        "finger_balance_mismatch,tt sample 2,1.3,%,extracted\n"
+                                        "ramp_current,fast_hot vdd=3.6,0.02,uA,extracted\n")
+        values = read_values(path)
+        self.assertEqual(sorted(value for value, _ in values["finger_balance_mismatch"]["tt"]), [1.2, 1.3])
+        self.assertEqual(values["ramp_current"]["fast_hot"], [(0.02, "extracted")])
+
+    def test_table_shows_the_worst_sample_and_the_model(self):
+        configuration = self.write("signoff/demo.toml", '[[spec]]\nname = "spread"\nfigure = "hbm.spread"\nmax = 20\n'
+                                                        '[[spec]]\nname = "agreement"\nfigure = "model.error_pct"\nmax = 10\n')
+        self.write("runs/demo/spec/values.csv", "row,where,value,unit,netlist\n"
+                                                "spread,tt sample 1,1.3,%,extracted\n"
+                                                "spread,tt sample 2,1.2,%,extracted\n"
+                                                "agreement,tt,0.2,%,extracted\n")
+        lines = table([configuration], self.folder / "runs")
+        spread = lines.index("   * - spread (demo)")
+        self.assertEqual(lines[spread + 2], "     - 1.3")
+        self.assertEqual(lines[spread + 7], "     - extracted")
+        agreement = lines.index("   * - agreement (demo)")
+        self.assertEqual(lines[agreement + 7], "     - model")
+
+
+if __name__ == "__main__":
+    unittest.main()
