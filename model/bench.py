@@ -1,0 +1,171 @@
+"""Command bench of the model: block runs at signoff's corner, the model's zap, and the transistor zap."""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from model import equations, spice
+from model.equations import ModelError, Source
+
+# window bench's supply
+# The release follows a 10 ns edge to vdd through 100 Ohm, as in the window bench.
+WINDOW_SUPPLY_OHM = 100.0
+
+# threshold sweep of INV1's NMOS
+LINEAR_DRAIN_V = 0.05
+GATE_STEP_V = 0.01
+
+
+def setting(name):
+    """One of the values that signoff gives a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set: run the model bench through signoff")
+    return value
+
+
+def hbm_source(charge_v):
+    """The HBM source's capacitor, inductor and resistor, read from the committed source subcircuit."""
+    path = spice.BENCHES / "hbm_source.inc"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    elements = {}
+    for line in spice.subcircuit(path.read_text(), "hbm_source"):
+        words = line.split()
+        if words[0][0].lower() in "clr" and len(words) >= 4:
+            if words[0][0].lower() in elements:
+                raise ModelError(f"{path}: more than one element of kind {words[0][0]}")
+            elements[words[0][0].lower()] = spice.spice_number(words[3])
+    if set(elements) != set("clr"):
+        raise ModelError(f"{path}: the source has no capacitor, inductor and resistor")
+    return Source(capacitance=elements["c"], inductance=elements["l"], resistance=elements["r"], charge_v=charge_v)
+
+
+def charge_voltage():
+    """The zap level: signoff's zap_v where a run sets it, else the hbm bench's own."""
+    if os.environ.get("SIGNOFF_ZAP_V"):
+        return spice.spice_number(os.environ["SIGNOFF_ZAP_V"])
+    match = re.search(r"(?im)^\s*\.param\s+zap_v\s*=\s*(\S+)", (spice.BENCHES / "hbm.sp").read_text())
+    if not match:
+        raise ModelError("benches/hbm.sp has no .param zap_v line")
+    return spice.spice_number(match[1])
+
+
+def threshold_deck(netlist, header, vdd):
+    """A deck that sweeps the gate of INV1's NMOS, the driver's NMOS on DET, at a small drain voltage."""
+    devices = spice.gate_devices(Path(netlist).read_text(), "patch_driver", "sg13_hv_nmos", "DET")
+    if not devices:
+        raise ModelError("the netlist's patch_driver has no sg13_hv_nmos with its gate on DET")
+    if len({(drain.lower(), source.lower(), bulk.lower()) for drain, source, bulk, _ in devices}) != 1:
+        raise ModelError("the driver's NMOS on DET are not one device in parallel parts")
+    _, source, bulk, _ = devices[0]
+    if source.lower() != "vss" or bulk.lower() != "vss":
+        raise ModelError(f"the driver's NMOS on DET has its source on {source} and its bulk on {bulk}, not on VSS")
+
+    lines = ["PATCH model: INV1's NMOS in its linear region", f".include {header}"]
+    lines += [f"XINV1_{index} DRAIN GATE 0 0 sg13_hv_nmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]
+    lines += [f"VDRAIN DRAIN 0 {LINEAR_DRAIN_V}", "VGATE GATE 0 0",
+              ".control", f"dc vgate 0 {vdd} {GATE_STEP_V}",
+              "set wr_singlescale", "set wr_vecnames",
+              "let drain_a = -i(vdrain)", "wrdata threshold.txt v(gate) drain_a",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_runs(folder, header, netlist, vdd, charge_v):
+    """Every simulated quantity that the model needs, and the transistor zap, at this corner."""
+    found = {}
+
+    # rail capacitance of the unpowered clamp
+    log = spice.run(spice.deck_from_bench(spice.BENCHES / "model_rail.sp", header, netlist), folder, "rail")
+    found |= spice.figures(log, ["rail_pf"], "rail")
+
+    # detector R and C
+    log = spice.run(spice.deck_from_bench(spice.BENCHES / "model_detector.sp", header, netlist), folder, "detector")
+    found |= spice.figures(log, ["detector_kohm", "detector_pf"], "detector")
+
+    # INV1's NMOS threshold
+    spice.run(threshold_deck(netlist, header, vdd), folder, "threshold")
+    gate_v, drain_a = spice.columns(Path(folder) / "threshold" / "threshold.txt", ["v(gate)", "drain_a"])
+    found["inv1_threshold_v"] = equations.extrapolated_threshold(gate_v, drain_a, LINEAR_DRAIN_V)
+
+    # shunt I-V and leakage
+    log = spice.run(spice.deck_from_bench(spice.BENCHES / "shunt_iv.sp", header, netlist), folder, "shunt_iv")
+    found |= spice.figures(log, ["leak_na"], "shunt_iv")
+    found["shunt_v"], found["shunt_a"] = spice.columns(Path(folder) / "shunt_iv" / "shunt_iv.txt", ["v(rail_on)", "ion"])
+
+    # transistor zap and GATE's coupling ratio
+    parameters = {"zap_v": f"{charge_v:g}"} if os.environ.get("SIGNOFF_ZAP_V") else None
+    log = spice.run(spice.deck_from_bench(spice.BENCHES / "hbm.sp", header, netlist, parameters), folder, "hbm")
+    found |= spice.figures(log, ["peak_rail_v", "gate_ratio_1ns"], "hbm")
+    return found
+
+
+def model_figures(found, vdd, source):
+    """The model's figures from the block results."""
+    shunt = equations.shunt_curve(found["shunt_v"], found["shunt_a"])
+    rail_capacitance = found["rail_pf"] * 1e-12
+    time, rail = equations.zap(source, rail_capacitance, shunt, found["gate_ratio_1ns"])
+    model_peak = equations.peak(rail)
+    transistor_peak = found["peak_rail_v"]
+
+    held = equations.held_rail(shunt, vdd, WINDOW_SUPPLY_OHM)
+    release = equations.release_time(found["detector_kohm"] * 1e3, found["detector_pf"] * 1e-12,
+                                     found["inv1_threshold_v"], held)
+    leakage = found["leak_na"] * 1e-9
+
+    return {
+        "model_peak_v": model_peak,
+        "transistor_peak_v": transistor_peak,
+        "error_pct": abs(model_peak - transistor_peak) / transistor_peak * 100,
+        "model_peak_ns": float(time[rail.argmax()]) * 1e9,
+        "shunt_on_ohm": shunt.on_ohm,
+        "shunt_top_a": float(shunt.current[-1]),
+        "rail_pf": found["rail_pf"],
+        "gate_ratio_1ns": found["gate_ratio_1ns"],
+        "detector_kohm": found["detector_kohm"],
+        "detector_pf": found["detector_pf"],
+        "detector_rc_us": found["detector_kohm"] * found["detector_pf"] * 1e-3,
+        "inv1_threshold_v": found["inv1_threshold_v"],
+        "model_held_rail_v": held,
+        "model_release_us": release * 1e6,
+        "model_standby_na": found["leak_na"],
+        "model_standby_nw": equations.standby_power(vdd, leakage) * 1e9,
+    }
+
+
+def parameters_file(found, vdd, source):
+    """What the sweep needs to integrate the model at other zap levels."""
+    return {"vdd": vdd, "source": {"capacitance": source.capacitance, "inductance": source.inductance,
+                                   "resistance": source.resistance, "charge_v": source.charge_v},
+            "rail_pf": found["rail_pf"], "gate_ratio_1ns": found["gate_ratio_1ns"],
+            "shunt_v": list(found["shunt_v"]), "shunt_a": list(found["shunt_a"]),
+            "transistor_peak_v": found["peak_rail_v"]}
+
+
+def main():
+    try:
+        folder = Path(setting("SIGNOFF_DIR"))
+        header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
+        vdd = spice.spice_number(setting("SIGNOFF_VDD"))
+        if not header.is_file() or not netlist.is_file():
+            raise ModelError(f"the header {header} or the netlist {netlist} does not exist")
+        source = hbm_source(charge_voltage())
+
+        found = block_runs(folder, header, netlist, vdd, source.charge_v)
+        results = model_figures(found, vdd, source)
+        (folder / "model_parameters.json").write_text(json.dumps(parameters_file(found, vdd, source)) + "\n")
+    except ModelError as error:
+        print(f"error: model bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,170 @@
+"""The model's equations: the HBM source on the rail, the shunt's I-V, the release and the standby."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+
+class ModelError(Exception):
+    """A block result is missing or garbled, or a fit or an integration failed."""
+
+
+# integrator
+# The longest step is a fiftieth of the source's 10 ns rise into a short.
+LONGEST_STEP_S = 0.2e-9
+RUN_S = 2e-6
+
+# shunt table
+TOP_CURRENT_A = 2.5
+LEAST_POINTS = 20
+
+
+@dataclass(frozen=True)
+class Source:
+    """HBM source: a capacitor at the charge voltage that discharges through an inductor and a resistor."""
+
+    capacitance: float
+    inductance: float
+    resistance: float
+    charge_v: float
+
+
+@dataclass(frozen=True)
+class ShuntCurve:
+    """The shunt's current at full gate drive against its rail, from a table up to its top current."""
+
+    voltage: np.ndarray
+    current: np.ndarray
+    on_ohm: float
+
+    def __call__(self, rail_v):
+        # I(V) = table(V) up to the table's top, then I_top + (V - V_top) / R_on
+        rail_v = np.asarray(rail_v, dtype=float)
+        below = np.interp(rail_v, self.voltage, self.current, left=0.0)
+        above = self.current[-1] + (rail_v - self.voltage[-1]) / self.on_ohm
+        return np.where(rail_v > self.voltage[-1], above, below)
+
+
+def fit_line(x, y):
+    """Least-squares slope and intercept of y against x."""
+    # y = slope * x + intercept, minimising the sum of squared residuals
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 3:
+        raise ModelError(f"a straight-line fit needs at least three points, not {min(len(x), len(y))}")
+    if np.ptp(x) == 0:
+        raise ModelError("a straight-line fit needs more than one abscissa")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def shunt_curve(rail_v, current_a, top_a=TOP_CURRENT_A):
+    """The shunt's I-V from a forced ramp, cut at top_a, rising in both voltage and current."""
+    rail_v, current_a = np.asarray(rail_v, dtype=float), np.asarray(current_a, dtype=float)
+    if len(rail_v) != len(current_a) or len(rail_v) == 0:
+        raise ModelError("the shunt's voltage and current columns differ in length or are empty")
+
+    # ramp up to top_a, or up to the highest current that it reached
+    reached = np.nonzero(current_a >= top_a)[0]
+    end = reached[0] if len(reached) else int(np.argmax(current_a))
+
+    # Points where the sweep steps back in either quantity are dropped, so the table has an inverse.
+    kept = [0]
+    for index in range(1, end + 1):
+        if rail_v[index] > rail_v[kept[-1]] and current_a[index] > current_a[kept[-1]]:
+            kept.append(index)
+    voltage, current = rail_v[kept], current_a[kept]
+    if len(kept) < LEAST_POINTS or current[-1] <= 0:
+        raise ModelError(f"the shunt's I-V has {len(kept)} rising points up to {current[-1]:g} A, too few for the model")
+
+    # on-resistance over the upper half of the table
+    upper = current >= current[-1] / 2
+    on_ohm, _ = fit_line(current[upper], voltage[upper])
+    if on_ohm <= 0:
+        raise ModelError(f"the shunt's on-resistance fits to {on_ohm:g} Ohm, which is not positive")
+    return ShuntCurve(voltage=voltage, current=current, on_ohm=on_ohm)
+
+
+def zap(source, rail_capacitance, shunt, coupling_ratio, coupled_s=1e-9, run_s=RUN_S):
+    """Rail voltage of the HBM zap against time, as arrays (time, rail)."""
+    if not 0 < coupling_ratio <= 1.5:
+        raise ModelError(f"the gate's coupling ratio is {coupling_ratio:g}, outside 0 to 1.5")
+    if rail_capacitance <= 0:
+        raise ModelError(f"the rail capacitance is {rail_capacitance:g} F, which is not positive")
+
+    def derivatives(gate_ratio):
+        def rates(_, state):
+            # dVc/dt = -i / C_hbm, di/dt = (Vc - R_hbm i - V) / L_hbm, dV/dt = (i - I_shunt(g V)) / C_rail
+            charge_v, source_a, rail_v = state
+            shunt_a = float(shunt(gate_ratio * rail_v)) if rail_v > 0 else 0.0
+            return [-source_a / source.capacitance,
+                    (charge_v - source.resistance * source_a - rail_v) / source.inductance,
+                    (source_a - shunt_a) / rail_capacitance]
+        return rates
+
+    # GATE sits at the coupling ratio of the rail until the driver holds it at the rail.
+    # The shunt table is taken with its gate on its drain, so I_full(g V) is the saturation current
+    # of a gate at g V below a drain at V.
+    times, rails = [], []
+    state = [source.charge_v, 0.0, 0.0]
+    for start, stop, gate_ratio in ((0.0, coupled_s, coupling_ratio), (coupled_s, run_s, 1.0)):
+        solved = solve_ivp(derivatives(gate_ratio), (start, stop), state, method="LSODA", max_step=LONGEST_STEP_S,
+                           rtol=1e-6, atol=[1e-3, 1e-9, 1e-6])
+        if not solved.success:
+            raise ModelError(f"the zap's integration failed between {start:g} and {stop:g} s: {solved.message}")
+        times.append(solved.t)
+        rails.append(solved.y[2])
+        state = solved.y[:, -1]
+    return np.concatenate(times), np.concatenate(rails)
+
+
+def peak(values):
+    """Largest value of a waveform."""
+    # V_peak = max over t of V(t)
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("the waveform is empty or not finite")
+    return float(values.max())
+
+
+def held_rail(shunt, supply_v, supply_ohm):
+    """Rail at which the firing shunt holds a supply that feeds it through a resistance."""
+    # I_full(V_hold) = (V_supply - V_hold) / R_supply
+    def balance(rail_v):
+        return float(shunt(rail_v)) - (supply_v - rail_v) / supply_ohm
+    if balance(supply_v) <= 0:
+        raise ModelError(f"the shunt draws no current at {supply_v:g} V, so it holds no rail")
+    return brentq(balance, 0.0, supply_v, xtol=1e-6)
+
+
+def release_time(resistance, capacitance, threshold_v, held_v):
+    """Time for DET to charge from 0 V through R C toward the held rail until it passes the NMOS threshold."""
+    # t_release = R C ln(V_hold / (V_hold - V_th)), and no release while V_hold <= V_th
+    if held_v <= threshold_v:
+        return math.inf
+    return resistance * capacitance * math.log(held_v / (held_v - threshold_v))
+
+
+def standby_power(supply_v, leakage_a):
+    """Standby power of the clamp from the shunt's off leakage."""
+    # P_standby = V_dd I_leak
+    return supply_v * leakage_a
+
+
+def extrapolated_threshold(gate_v, drain_a, drain_v):
+    """Threshold of a MOS in its linear region, extrapolated from its point of steepest transconductance."""
+    # V_th = V_g(max g_m) - I_d / g_m - V_ds / 2
+    gate_v, drain_a = np.asarray(gate_v, dtype=float), np.asarray(drain_a, dtype=float)
+    if len(gate_v) != len(drain_a) or len(gate_v) < 5:
+        raise ModelError("the threshold sweep has fewer than five points, or its columns differ in length")
+    if np.any(np.diff(gate_v) <= 0):
+        raise ModelError("the threshold sweep's gate voltage does not increase")
+    transconductance = np.gradient(drain_a, gate_v)
+    steepest = int(np.argmax(transconductance))
+    if transconductance[steepest] <= 0:
+        raise ModelError("the threshold sweep never conducts")
+    if steepest in (0, len(gate_v) - 1):
+        raise ModelError("the steepest point of the threshold sweep lies at its end, so the sweep is too short")
+    return float(gate_v[steepest] - drain_a[steepest] / transconductance[steepest] - drain_v / 2)
