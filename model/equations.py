@@ -114,8 +114,10 @@ def zap(source, rail_capacitance, shunt, coupling_ratio, coupled_s=1e-9, run_s=R
                            rtol=1e-6, atol=[1e-3, 1e-9, 1e-6])
         if not solved.success:
             raise ModelError(f"the zap's integration failed between {start:g} and {stop:g} s: {solved.message}")
-        times.append(solved.t)
-        rails.append(solved.y[2])
+        # Each later part starts at the point where the one before ended.
+        first = 1 if times else 0
+        times.append(solved.t[first:])
+        rails.append(solved.y[2][first:])
         state = solved.y[:, -1]
     return np.concatenate(times), np.concatenate(rails)
 

@@ -1,0 +1,242 @@
+import io
+import math
+import os
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+from unittest import mock
+
+import numpy as np
+
+from model import bench, equations, spice
+from model.equations import ModelError, Source
+
+HBM = Source(capacitance=100e-12, inductance=8.9e-6, resistance=1.5e3, charge_v=2000.0)
+
+
+def series_rlc_peak_current(source, shunt_ohm):
+    """Peak current of the HBM capacitor into a resistor, from the overdamped series RLC."""
+    # i(t) = V0 / (L (s1 - s2)) (exp(s1 t) - exp(s2 t)), with s = -a +- sqrt(a^2 - w0^2)
+    damping = (source.resistance + shunt_ohm) / (2 * source.inductance)
+    natural = 1 / math.sqrt(source.inductance * source.capacitance)
+    root = math.sqrt(damping ** 2 - natural ** 2)
+    slow, fast = -damping + root, -damping - root
+    peak_s = math.log(fast / slow) / (slow - fast)
+    return source.charge_v / (source.inductance * (slow - fast)) * (math.exp(slow * peak_s) - math.exp(fast * peak_s))
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in sample) for sample in zip(*columns)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+class Zap(unittest.TestCase):
+
+    def test_resistor_shunt_follows_the_series_rlc(self):
+        # 2.5 Ohm and 1 pF give 2.5 ps, so the rail is the shunt's drop at the current peak:
+        # 2.5 Ohm times 1.3039 A.
+        shunt_ohm = 2.5
+        expected = shunt_ohm * series_rlc_peak_current(HBM, shunt_ohm)
+        time, rail = equations.zap(HBM, 1e-12, lambda rail_v: rail_v / shunt_ohm, coupling_ratio=1.0)
+        self.assertAlmostEqual(equations.peak(rail), expected, delta=expected * 0.002)
+        self.assertAlmostEqual(time[rail.argmax()], 20.9e-9, delta=1e-9)
+
+    def test_peak_scales_with_the_shunt(self):
+        # A shunt of twice the resistance gives about twice the rail, so a lost factor shows.
+        small = equations.peak(equations.zap(HBM, 1e-12, lambda rail_v: rail_v / 2.5, 1.0)[1])
+        large = equations.peak(equations.zap(HBM, 1e-12, lambda rail_v: rail_v / 5.0, 1.0)[1])
+        self.assertAlmostEqual(large / small, 5.0 / 2.5 * series_rlc_peak_current(HBM, 5.0)
+                               / series_rlc_peak_current(HBM, 2.5), places=3)
+
+    def test_coupled_gate_halves_the_shunt_at_first(self):
+        # With GATE at half the rail a resistor shunt carries half its current, so the rail doubles
+        # while the charge on 1 pF is still small against the shunt's current.
+        full_time, full = equations.zap(HBM, 1e-12, lambda rail_v: rail_v / 2.5, 1.0, run_s=2e-9)
+        half_time, half = equations.zap(HBM, 1e-12, lambda rail_v: rail_v / 2.5, 0.5, run_s=2e-9)
+        at = 0.8e-9
+        self.assertAlmostEqual(np.interp(at, half_time, half) / np.interp(at, full_time, full), 2.0, delta=0.02)
+
+    def test_time_increases(self):
+        time, _ = equations.zap(HBM, 1e-12, lambda rail_v: rail_v / 2.5, 0.8, run_s=5e-9)
+        self.assertTrue(np.all(np.diff(time) > 0))
+
+    def test_bad_parameters_fail(self):
+        with self.assertRaises(ModelError):
+            equations.zap(HBM, 0.0, lambda rail_v: rail_v, 1.0)
+        with self.assertRaises(ModelError):
+            equations.zap(HBM, 1e-12, lambda rail_v: rail_v, 0.0)
+
+
+class Fit(unittest.TestCase):
+
+    def test_line_with_a_known_slope(self):
+        current = np.linspace(0.1, 2.5, 50)
+        ripple = 0.001 * (-1) ** np.arange(50)
+        slope, intercept = equations.fit_line(current, 1.1 + 1.6 * current + ripple)
+        self.assertAlmostEqual(slope, 1.6, delta=2e-3)
+        self.assertAlmostEqual(intercept, 1.1, delta=3e-3)
+
+    def test_shunt_table_and_its_line_above(self):
+        # Below 1 V nothing flows, above it 2 Ohm: the fitted slope and the line above the table.
+        rail_v = np.linspace(0.0, 7.0, 701)
+        current = np.clip((rail_v - 1.0) / 2.0, 0.0, None) + 1e-9 * rail_v
+        shunt = equations.shunt_curve(rail_v, current, top_a=2.5)
+        self.assertAlmostEqual(shunt.on_ohm, 2.0, places=6)
+        self.assertAlmostEqual(shunt.current[-1], 2.5, places=6)
+        self.assertAlmostEqual(float(shunt(3.0)), 1.0, places=6)
+        self.assertAlmostEqual(float(shunt(8.0)), 3.5, places=6)
+        self.assertEqual(float(shunt(-1.0)), 0.0)
+
+    def test_table_that_steps_back_is_cleaned(self):
+        rail_v = np.concatenate([np.linspace(0, 5, 60), [4.9, 5.2], np.linspace(5.3, 6, 10)])
+        current = rail_v / 2.0
+        shunt = equations.shunt_curve(rail_v, current)
+        self.assertTrue(np.all(np.diff(shunt.voltage) > 0))
+        self.assertAlmostEqual(shunt.on_ohm, 2.0, places=6)
+
+    def test_table_without_current_fails(self):
+        with self.assertRaises(ModelError):
+            equations.shunt_curve(np.linspace(0, 5, 100), np.zeros(100))
+
+    def test_short_table_fails(self):
+        with self.assertRaises(ModelError):
+            equations.shunt_curve([0.0, 1.0, 2.0], [0.0, 0.5, 1.0])
+
+    def test_threshold_of_a_square_law_device(self):
+        # linear region: I = k ((Vg - Vt) Vds - Vds^2 / 2), so the extrapolation returns Vt
+        gate_v = np.linspace(0.0, 3.3, 331)
+        drain_v, threshold = 0.05, 0.7
+        drain_a = np.where(gate_v > threshold, 1e-4 * ((gate_v - threshold) * drain_v - drain_v ** 2 / 2), 0.0)
+        drain_a = np.maximum(drain_a, 0.0) * (1 - 0.05 * gate_v)
+        self.assertAlmostEqual(equations.extrapolated_threshold(gate_v, drain_a, drain_v), threshold, delta=0.02)
+
+    def test_threshold_of_a_dead_device_fails(self):
+        with self.assertRaises(ModelError):
+            equations.extrapolated_threshold(np.linspace(0, 3.3, 100), np.zeros(100), 0.05)
+
+
+class Release(unittest.TestCase):
+
+    def test_one_time_constant(self):
+        # DET reaches 1 - 1/e of the held rail after one R C.
+        held = 0.9
+        self.assertAlmostEqual(equations.release_time(1e6, 1e-12, held * (1 - math.exp(-1)), held), 1e-6, places=12)
+
+    def test_threshold_above_the_held_rail_never_releases(self):
+        self.assertEqual(equations.release_time(1e6, 1e-12, 0.95, 0.9), math.inf)
+
+    def test_held_rail_of_a_resistor_shunt(self):
+        # 3.3 V through 100 Ohm into 10 Ohm: 0.3 V
+        self.assertAlmostEqual(equations.held_rail(lambda rail_v: rail_v / 10.0, 3.3, 100.0), 0.3, places=5)
+
+    def test_standby_power(self):
+        self.assertAlmostEqual(equations.standby_power(3.3, 0.2e-9), 0.66e-9, places=18)
+
+
+class BlockResults(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_columns_by_name(self):
+        write_table(self.path / "t.txt", ["time", "v(rail_on)", "ion"], [[0, 1, 2], [0, 1, 2], [0, 0.5, 1]])
+        rail, current = spice.columns(self.path / "t.txt", ["v(rail_on)", "ion"])
+        self.assertEqual(current, [0.0, 0.5, 1.0])
+
+    def test_missing_table_fails(self):
+        with self.assertRaisesRegex(ModelError, "no such table"):
+            spice.columns(self.path / "none.txt", ["ion"])
+
+    def test_missing_column_fails(self):
+        write_table(self.path / "t.txt", ["time", "v(rail_on)"], [[0, 1, 2], [0, 1, 2]])
+        with self.assertRaisesRegex(ModelError, "no column ion"):
+            spice.columns(self.path / "t.txt", ["ion"])
+
+    def test_garbled_table_fails(self):
+        (self.path / "t.txt").write_text("time ion\n0 0\n1e-9 nan\n2e-9 0.2\n")
+        with self.assertRaisesRegex(ModelError, "not finite"):
+            spice.columns(self.path / "t.txt", ["ion"])
+        (self.path / "t.txt").write_text("time ion\n0 0\n1e-9 0.1 0.3\n2e-9 0.2\n")
+        with self.assertRaisesRegex(ModelError, "fields"):
+            spice.columns(self.path / "t.txt", ["ion"])
+
+    def test_figures_from_a_log(self):
+        log = "peak_rail_v         =  3.080008e+00 at=  2.044923e-08\ngate_ratio_1ns = 0.841575\n"
+        self.assertEqual(spice.figures(log, ["peak_rail_v", "gate_ratio_1ns"], "hbm"),
+                         {"peak_rail_v": 3.080008, "gate_ratio_1ns": 0.841575})
+
+    def test_missing_or_failed_figure_fails(self):
+        with self.assertRaisesRegex(ModelError, "no line 'leak_na = number'"):
+            spice.figures("on_ohm = 2.5\n", ["leak_na"], "shunt_iv")
+        with self.assertRaisesRegex(ModelError, "not a number"):
+            spice.figures("leak_na = failed\n", ["leak_na"], "shunt_iv")
+
+    def test_log_errors_are_found(self):
+        self.assertTrue(spice.ERRORS.search("Error: measure  slope failed:"))
+        self.assertTrue(spice.ERRORS.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
+        self.assertTrue(spice.FAILED_MEASURE.search(" meas tran short_10 when i(vshort)=0.1 failed!"))
+        self.assertFalse(spice.ERRORS.search("peak_rail_v         =  3.080008e+00 at=  2.044923e-08"))
+
+    def test_deck_takes_the_netlist_for_its_cells(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_shunt GATE VDD VSS\n.ends patch_shunt\n")
+        deck = spice.deck_from_bench(spice.BENCHES / "shunt_iv.sp", "/run/header.spice", netlist)
+        lines = deck.splitlines()
+        self.assertEqual(lines[1:3], [".include /run/header.spice", f".include {netlist}"])
+        self.assertNotIn("../ip/patch_shunt.sp", deck)
+
+    def test_deck_keeps_the_top_level_and_the_source(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_shunt GATE VDD VSS\n.ends patch_shunt\n")
+        deck = spice.deck_from_bench(spice.BENCHES / "hbm.sp", "/run/header.spice", netlist, {"zap_v": "4000"})
+        self.assertIn(f".include {spice.ROOT / 'ip' / 'patch_clamp.sp'}", deck)
+        self.assertIn(f".include {spice.BENCHES / 'hbm_source.inc'}", deck)
+        self.assertIn(".param zap_v=4000", deck)
+
+    def test_deck_without_the_parameter_fails(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_shunt GATE VDD VSS\n.ends patch_shunt\n")
+        with self.assertRaisesRegex(ModelError, "no .param line for zap_v"):
+            spice.deck_from_bench(spice.BENCHES / "shunt_iv.sp", "/run/header.spice", netlist, {"zap_v": "4000"})
+
+    def test_driver_nmos_on_det(self):
+        netlist = (".subckt patch_driver DET EN GATE VDD VSS\n"
+                   "XP1 N1 DET X1 X1 sg13_hv_pmos w=5u l=0.45u\n"
+                   "XN1 N1 DET VSS VSS sg13_hv_nmos\n+ w=0.3u l=10u\n"
+                   "XN2 N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u\n.ends patch_driver\n")
+        self.assertEqual(spice.gate_devices(netlist, "patch_driver", "sg13_hv_nmos", "DET"),
+                         [("N1", "VSS", "VSS", "w=0.3u l=10u")])
+
+    def test_hbm_source_from_its_subcircuit(self):
+        source = bench.hbm_source(2000.0)
+        self.assertAlmostEqual(source.capacitance, 100e-12, places=20)
+        self.assertAlmostEqual(source.inductance, 8.9e-6, places=15)
+        self.assertAlmostEqual(source.resistance, 1.5e3, places=9)
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(spice.spice_number("8.9u"), 8.9e-6, places=15)
+        self.assertAlmostEqual(spice.spice_number("2meg"), 2e6)
+        self.assertAlmostEqual(spice.spice_number("100pF"), 100e-12, places=20)
+        with self.assertRaises(ModelError):
+            spice.spice_number("ten")
+
+    def test_bench_outside_signoff_fails_plainly(self):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        errors = io.StringIO()
+        with mock.patch.dict(os.environ, environment, clear=True), redirect_stderr(errors), redirect_stdout(io.StringIO()):
+            self.assertEqual(bench.main(), 1)
+        self.assertIn("SIGNOFF_DIR is not set", errors.getvalue())
+
+    def test_run_outside_signoff_fails_plainly(self):
+        with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": str(self.path)}):
+            with self.assertRaisesRegex(ModelError, "no .spiceinit"):
+                spice.run("title\n.end\n", self.path, "empty")
+
+
+if __name__ == "__main__":
+    unittest.main()
