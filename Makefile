@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all gds extract picture sim zap test signoff check crossings clean
+.PHONY: all gds extract picture sim zap test signoff check crossings sweep clean
 
 all: extract
 
@@ -60,6 +60,20 @@ crossings: all
 	cat build/crossings/sim.log; \
 	CROSSINGS_JOBS=$(CROSSINGS_JOBS) sh crossings/document.sh build/crossings > doc/crossings.rst; \
 	exit $$status
+
+# peak rail against zap level, model and transistors, once and outside CI
+# signoff's rows judge the 2 kV zap, so their misses at other levels don't stop the sweep. The
+# sweep fails only when a figure is missing, and writes its table and plot whatever it finds.
+SWEEP_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+SWEEP_JOBS ?= 2
+
+sweep: all
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	-signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/sweep/model > build/sweep/model.log 2>&1
+	-signoff sim $(CONFIG) hbm --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --at zap_v=1000,2000,3000,4000 \
+	  --out build/sweep/hbm > build/sweep/hbm.log 2>&1
+	python3 -m model.sweep build/sweep doc/sweep.rst doc/sweep.png
 
 clean:
 	rm -rf build

@@ -136,3 +136,13 @@ Crossings
 ---------
 
 Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the present design every row and budget holds there except entry_pull and enable_hold, whose bench stops at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), and the longest window release, 6.1 us (window bench). slow_hot_long gives the slowest enable_settle, 550 us.
+
+Model with the coupled gate through the whole zap
+-------------------------------------------------
+
+The model's first integration held GATE at the coupling ratio that the hbm run gives at 1 ns, 0.84 at tt, through the whole zap. It peaked at 3.65 V against the transistors' 3.08 V at tt, an error of 18 % (scratch integration on the shunt_iv and hbm runs of signoff sim at tt). The driver takes GATE to the rail within a few nanoseconds. A scratch copy of the hbm deck at tt that wrote GATE out gave 0.84 of the rail at 1 ns, 0.94 at 2 ns, 0.97 at 3 ns and 0.995 at 10 ns, long before the current peaks at 20 ns. The model now holds GATE at the coupling ratio for the first nanosecond, the instant at which the hbm run measures it, and at the rail after that. It peaks at 3.074 V at tt, and its rail at 1 ns is 1.665 V against the transistors' 1.658 V. Full drive from the start, or the coupling ratio up to 3 ns, gave the same peak to within 1 mV (same scratch integration).
+
+Detector deck voided by its slope measure
+-----------------------------------------
+
+The model's first detector deck took the slope of its ramp with ngspice's deriv measure, which ngspice 45 does not support ("function 'deriv' currently not supported"). The failed measure voided the run, and the model bench stopped with that message (signoff sim, model bench, tt). The deck now takes the slope from the ramp's voltage at two times.

@@ -59,11 +59,14 @@ def threshold_deck(netlist, header, vdd):
     devices = spice.gate_devices(Path(netlist).read_text(), "patch_driver", "sg13_hv_nmos", "DET")
     if not devices:
         raise ModelError("the netlist's patch_driver has no sg13_hv_nmos with its gate on DET")
-    if len({(drain.lower(), source.lower(), bulk.lower()) for drain, source, bulk, _ in devices}) != 1:
+    # An extraction may write a part with its drain and source exchanged.
+    terminals = {(frozenset((drain.lower(), source.lower())), bulk.lower()) for drain, source, bulk, _ in devices}
+    if len(terminals) != 1:
         raise ModelError("the driver's NMOS on DET are not one device in parallel parts")
-    _, source, bulk, _ = devices[0]
-    if source.lower() != "vss" or bulk.lower() != "vss":
-        raise ModelError(f"the driver's NMOS on DET has its source on {source} and its bulk on {bulk}, not on VSS")
+    (ends, bulk), = terminals
+    if "vss" not in ends or len(ends) != 2 or bulk != "vss":
+        raise ModelError(f"the driver's NMOS on DET runs between {' and '.join(sorted(ends))} with its bulk on {bulk}, "
+                         "not from VSS with its bulk on VSS")
 
     lines = ["PATCH model: INV1's NMOS in its linear region", f".include {header}"]
     lines += [f"XINV1_{index} DRAIN GATE 0 0 sg13_hv_nmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]

@@ -62,6 +62,7 @@ def fit_line(x, y):
 
 def shunt_curve(rail_v, current_a, top_a=TOP_CURRENT_A):
     """The shunt's I-V from a forced ramp, cut at top_a, rising in both voltage and current."""
+    # I(V) from the ramp's rising points up to top_a, and R_on = dV/dI fitted over the upper half
     rail_v, current_a = np.asarray(rail_v, dtype=float), np.asarray(current_a, dtype=float)
     if len(rail_v) != len(current_a) or len(rail_v) == 0:
         raise ModelError("the shunt's voltage and current columns differ in length or are empty")
@@ -104,7 +105,8 @@ def zap(source, rail_capacitance, shunt, coupling_ratio, coupled_s=1e-9, run_s=R
                     (source_a - shunt_a) / rail_capacitance]
         return rates
 
-    # GATE sits at the coupling ratio of the rail until the driver holds it at the rail.
+    # GATE sits at the coupling ratio of the rail for the first coupled_s, the instant at which the
+    # hbm run measures that ratio, and the driver holds it at the rail from then on.
     # The shunt table is taken with its gate on its drain, so I_full(g V) is the saturation current
     # of a gate at g V below a drain at V.
     times, rails = [], []

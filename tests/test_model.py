@@ -212,6 +212,24 @@ class BlockResults(unittest.TestCase):
         self.assertEqual(spice.gate_devices(netlist, "patch_driver", "sg13_hv_nmos", "DET"),
                          [("N1", "VSS", "VSS", "w=0.3u l=10u")])
 
+    def test_threshold_deck_takes_an_exchanged_device(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "X3 VSS DET a_12_7# VSS sg13_hv_nmos ad=1p w=0.3u l=10u\n.ends patch_driver\n")
+        deck = bench.threshold_deck(netlist, "/run/header.spice", 3.3)
+        self.assertIn("XINV1_0 DRAIN GATE 0 0 sg13_hv_nmos ad=1p w=0.3u l=10u", deck)
+        self.assertIn("dc vgate 0 3.3 0.01", deck)
+
+    def test_threshold_deck_without_the_device_fails(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "XN1 N1 DET X9 VSS sg13_hv_nmos w=0.3u l=10u\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "not from VSS"):
+            bench.threshold_deck(netlist, "/run/header.spice", 3.3)
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "no sg13_hv_nmos with its gate on DET"):
+            bench.threshold_deck(netlist, "/run/header.spice", 3.3)
+
     def test_hbm_source_from_its_subcircuit(self):
         source = bench.hbm_source(2000.0)
         self.assertAlmostEqual(source.capacitance, 100e-12, places=20)
