@@ -10,9 +10,11 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 all: extract
 
-# drawn shunt
+# drawn blocks
 gds:
 	$(KLAYOUT) layout/patch_shunt.py
+	$(KLAYOUT) layout/patch_detector.py
+	$(KLAYOUT) layout/patch_driver.py
 
 # Magic gives the capacitance, the script the named fingers and the bus ladder
 extract: gds
@@ -39,6 +41,8 @@ signoff: all
 	status=0; \
 	signoff run signoff/patch.toml -j $(JOBS) || status=1; \
 	signoff run signoff/patch_shunt.toml -j $(JOBS) || status=1; \
+	signoff run signoff/patch_detector.toml -j $(JOBS) || status=1; \
+	signoff run signoff/patch_driver.toml -j $(JOBS) || status=1; \
 	exit $$status
 
 check: test signoff

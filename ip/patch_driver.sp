@@ -26,7 +26,10 @@ XN2 N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 * then lifts GATE. A resistor has no threshold. About 240 kOhm with the MIM below makes
 * 0.7 us, far slower than a zap edge and slow enough that the shunt does not let go while
 * a zap still drives the rail.
-XR2 VDD N2 VSS rhigh w=0.5u l=80u
+* It is drawn as six 12.77 um stripes with five bends, which the kit's model counts as 80.0 um,
+* the length of the single 80 um stripe that it replaces. LVS compares the stripes and bends,
+* so the schematic gives them too.
+XR2 VDD N2 VSS rhigh w=0.5u l=12.77u b=5
 
 * disabled release
 * With EN low a fast edge still fires the shunt through C_gc, and the MIM below holds N2 low,
