@@ -132,6 +132,21 @@ Detector-resistor fault caught at the slow corners only
 
 The planted fault fault_detector_resistor cuts the detector's rhigh to a tenth, 87.6 kOhm at tt, so RC falls to about 0.13 us. RC alone would give a window of a few tens of nanoseconds. On a copy with the fault, the window bench gave on_ns of 485 ns at tt, 344 ns at slow_cold, 347 ns at slow_hot, 689 ns at fast_cold and 716 ns at fast_hot (signoff sim, window bench, each corner). With so short an RC the lag never reaches V_T, and N1 stays below 0.26 V. The shunt is held instead by C_gc and the INV2 MIM, which keeps N2 low until INV2's pull-ups lift it, the same path that sets the disabled release. The window bench therefore has a floor that the driver sets, not the detector. The fault fails hbm_window at slow_cold and slow_hot only, by about 100 ns. A driver that held N2 low for more than 450 ns at the slow corners would hide the fault, so the fault check (``signoff run signoff/patch.toml --only faults``) must be repeated after any change to INV2.
 
+Folded pull-up refused by LVS
+-----------------------------
+
+The INV2 pull-up is a single 80 um stripe of rhigh in the first schematic, too long for the driver's height, so the driver layout folds it into six 12.77 um stripes with five bends. The kit's model gives both the same effective length of 80.0 um. LVS still failed, because it compares a bent resistor's drawn length with the bends counted (``XR2 is rhigh W=0.5 L=80 in the schematic and W=0.5 L=82.52 in the layout``, signoff run signoff/patch_driver.toml --only lvs). The schematic now gives the stripes and bends as drawn, and LVS matches.
+
+First driver layout failed DRC
+------------------------------
+
+The first driver layout broke five rules (signoff run signoff/patch_driver.toml --only drc). The NWell reached only the tie cell's own 0.24 um past the well ties, where thick oxide needs 0.62 um (NW.e1). The stacks from Metal1 to Metal5 with one cut left Metal2 to Metal4 pads under the least area (M2.d, M3.d, M4.d). The strap from the INV1 input PMOS to its well tie was one Metal1 width wide and left a notch against the via column (M1.a, M1.b). The wells now reach 0.62 um past the ties, the stacks have two by two cuts, and the strap is 0.4 um wide and overlaps the via column, so the kit's deck finds no violation.
+
+Detector-resistor fault cut in the layout alone
+-----------------------------------------------
+
+Once the detector was drawn, the fault fault_detector_resistor had to cut the resistor in the layout script, since every bench simulates the extraction. With the cut in the layout alone, LVS of the detector failed (``XR is rhigh W=0.5 L=273.86 in the schematic and W=0.5 L=30.46 in the layout``, signoff run signoff/patch_detector.toml --only lvs on a copy with the cut), and ``signoff extract`` refused to write the netlist. The fault now cuts the layout script and the schematic together, so the faulted copy still matches its layout.
+
 Crossings
 ---------
 
