@@ -132,6 +132,8 @@ Detector-resistor fault caught at the slow corners only
 
 The planted fault fault_detector_resistor cuts the detector's rhigh to a tenth, 87.6 kOhm at tt, so RC falls to about 0.13 us. RC alone would give a window of a few tens of nanoseconds. On a copy with the fault, the window bench gave on_ns of 485 ns at tt, 344 ns at slow_cold, 347 ns at slow_hot, 689 ns at fast_cold and 716 ns at fast_hot (signoff sim, window bench, each corner). With so short an RC the lag never reaches V_T, and N1 stays below 0.26 V. The shunt is held instead by C_gc and the INV2 MIM, which keeps N2 low until INV2's pull-ups lift it, the same path that sets the disabled release. The window bench therefore has a floor that the driver sets, not the detector. The fault fails hbm_window at slow_cold and slow_hot only, by about 100 ns. A driver that held N2 low for more than 450 ns at the slow corners would hide the fault, so the fault check (``signoff run signoff/patch.toml --only faults``) must be repeated after any change to INV2.
 
+With the detector and the driver drawn, the fault cuts the layout script and the schematic, and the benches simulate their extraction. The fault check gives on_ns of 484 ns at tt, 369 ns at slow_cold, 367 ns at slow_hot, 728 ns at fast_cold and 735 ns at fast_hot, so hbm_window still fails at the slow corners only, by 81 to 83 ns (signoff run signoff/patch.toml --only faults). The detector's own configuration also plants it, as fault_detector_resistor_tau, where detector_tau fails at every corner.
+
 Folded pull-up refused by LVS
 -----------------------------
 
@@ -146,6 +148,13 @@ Detector-resistor fault cut in the layout alone
 -----------------------------------------------
 
 Once the detector was drawn, the fault fault_detector_resistor had to cut the resistor in the layout script, since every bench simulates the extraction. With the cut in the layout alone, LVS of the detector failed (``XR is rhigh W=0.5 L=273.86 in the schematic and W=0.5 L=30.46 in the layout``, signoff run signoff/patch_detector.toml --only lvs on a copy with the cut), and ``signoff extract`` refused to write the netlist. The fault now cuts the layout script and the schematic together, so the faulted copy still matches its layout.
+
+EN edges stopped the simulator on the extracted driver
+------------------------------------------------------
+
+With the detector and the driver simulated from their extraction, two runs of the whole spec stopped with a time step too small at node xdut.det, which voids four enable rows at one corner each (signoff run signoff/patch.toml --only faults, whose clean run simulates every row). The enable_settle bench stopped at fast_cold at 2.23 ms, as EN settles, and the enable_toggle bench at slow_hot at the first point of EN's rising edge, as it does at three crossings on the schematic.
+
+Magic gives each resistor body a node of its own, with the body's capacitance to the substrate and to the wires above it, and signoff ties that node to ground through 1 POhm. Reruns of the two saved decks by hand show how fragile the edge is. Without the three body nodes both runs finish, with EN settled after 245.6 us at fast_cold and held at 0.99999 of the rail at slow_hot. Without the driver's two body nodes alone the slow_hot run finishes, and without the detector's it does not. One more femtofarad on DET lets the fast_cold run finish but not the slow_hot one, and so does a body node tied to ground through 1 GOhm or 1 MOhm in place of 1 POhm. The stop is therefore the enable gate's known fragility at EN edges, which small changes of the netlist move from corner to corner, and not a fault of the drawn cells. It is not fixed, and the four rows stand in signoff/pending.
 
 Crossings
 ---------

@@ -9,8 +9,8 @@ LOAD_CAPACITOR = 45.0
 PLATE_MARGIN = 0.6  # Metal5 past the MIM
 
 # INV2 pull-up, folded into six stripes
-# Six stripes of 12.77 um with five bends give the kit's effective length of 80.0 um, that of the
-# schematic's straight 80 um stripe, so the value is the same in a sixth of the height.
+# Six stripes of 12.77 um with five bends give the kit's effective length of 80.0 um, as one
+# straight 80 um stripe would, in a sixth of the height.
 PULL_UP_STRIPE = 12.77
 PULL_UP_BENDS = 5
 
@@ -128,14 +128,15 @@ band("VSS", 0.0, BAND)
 band("VDD", VDD_BAND_Y, VDD_BAND_Y + BAND)
 place(pcell("ptap1", w=f"{CELL_WIDTH - 1.0:g}u", l="1u"), 0.5, 1.0)
 
-# C_gc: top plate VDD, bottom plate GATE
+# C_gc, top plate VDD, bottom plate GATE
 gate_capacitor_x = 1.0 + PLATE_MARGIN
 capacitor_y = 5.0 + PLATE_MARGIN
 place(pcell("cmim", w=f"{GATE_CAPACITOR:g}u", l=f"{GATE_CAPACITOR:g}u"), gate_capacitor_x, capacitor_y)
 box("TopMetal1", 20.0, capacitor_y + GATE_CAPACITOR - 1.0, 40.0, VDD_BAND_Y + 0.2)
 pin("Metal5", "GATE", 0, 30.0, gate_capacitor_x, 34.0)
 
-# INV2 load: top plate N2, bottom plate VSS, joined to the VSS band and to a Metal5 strip under the row
+# INV2 load, top plate N2, bottom plate VSS
+# The bottom plate reaches down to the VSS band and up into a Metal5 strip under the row.
 load_capacitor_x = 64.6 + PLATE_MARGIN
 place(pcell("cmim", w=f"{LOAD_CAPACITOR:g}u", l=f"{LOAD_CAPACITOR:g}u"), load_capacitor_x, capacitor_y)
 load_right = load_capacitor_x + LOAD_CAPACITOR + PLATE_MARGIN
@@ -185,7 +186,8 @@ box("Metal2", 62.9, ACTIVE_Y + 0.2, inverter3_p + 16.9, ACTIVE_Y + 4.0)
 box("Metal5", 62.2 - 0.1, 52.5, 64.0, 57.0)
 via(63.4, ACTIVE_Y + 1.0, "Metal2", "Metal5", cuts=2)
 
-# single-finger PMOS on VDD: sources up to the bar, drains down on Metal2
+# single-finger PMOS on VDD
+# Sources run up to the VDD bar, and drains reach Metal2 through via columns.
 enable_p = 85.3
 inverter2_p = 87.43
 diode_p = 89.56
@@ -194,7 +196,7 @@ for x, width in ((enable_p, 8.0), (inverter2_p, 1.0), (diode_p, 5.0)):
     box("Metal1", strip(x, 0) - 0.08, ACTIVE_Y + width, strip(x, 0) + 0.08, 64.6)
     via_column(strip(x, 1), ACTIVE_Y, ACTIVE_Y + width)
 
-# disabled release: EN lifts N2
+# disabled release
 gate_pad(gate(enable_p), enable_p + 1.75)
 drop(enable_p + 1.6, ACTIVE_Y - 0.44, "EN")
 via(enable_p + 1.6, ACTIVE_Y - 0.44, "Metal1", "Metal2")
@@ -206,7 +208,7 @@ via(inverter2_p + 1.6, ACTIVE_Y - 0.44, "Metal1", "Metal2")
 drop(inverter2_p + 1.6, ACTIVE_Y - 0.44, "N1")
 drop(strip(inverter2_p, 1), ACTIVE_Y + 0.2, "N2")
 
-# INV1 diode PMOS: gate and drain on X1
+# INV1 diode PMOS, gate and drain on X1
 gate_pad(gate(diode_p), strip(diode_p, 1) + 0.08)
 box("Metal1", strip(diode_p, 1) - 0.08, ACTIVE_Y - 0.6, strip(diode_p, 1) + 0.08, ACTIVE_Y)
 drop(strip(diode_p, 1), ACTIVE_Y + 0.2, "X1")
@@ -242,7 +244,8 @@ gate_pad(gate(inverter2_n), inverter2_n + 1.75)
 via(inverter2_n + 1.6, ACTIVE_Y - 0.44, "Metal1", "Metal2")
 drop(inverter2_n + 1.6, ACTIVE_Y - 0.44, "N1")
 
-# INV1 NMOS, 0.3 by 10 um, turned upright: source at the bottom, drain at the top, gate tab on the right
+# INV1 NMOS, 0.3 by 10 um, turned upright
+# The source is at the bottom, the drain at the top and the gate tab on the right.
 inverter1_n = 99.6
 place(pcell("nmosHV", w="0.3u", l="10u"), inverter1_n, ACTIVE_Y, rotation=1)
 box("Metal1", inverter1_n - 0.3, 52.5, inverter1_n, ACTIVE_Y + 0.23)
@@ -258,7 +261,8 @@ drop(inverter1_n + 0.8, 59.0, "DET")
 # thick oxide over the row
 box("ThickGateOx", 64.4, 52.9, 101.2, 67.6)
 
-# INV2 pull-up, turned so that both ends sit at the top: VDD on the right, N2 on the left
+# INV2 pull-up, turned so that both ends sit at the top
+# The right end is VDD and the left end N2.
 pull_up = pcell("rhigh", w="0.5u", l=f"{PULL_UP_STRIPE:g}u", b=f"{PULL_UP_BENDS}")
 turn = pya.DTrans(2, False, 106.1, 66.0)
 top.insert(pya.DCellInstArray(pull_up.cell_index(), turn))
