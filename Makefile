@@ -10,10 +10,13 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 all: extract
 
-# drawn shunt and enable gate
+# drawn cells, each on its own, then the whole clamp from them
 gds:
 	$(KLAYOUT) layout/patch_shunt.py
+	$(KLAYOUT) layout/patch_detector.py
 	$(KLAYOUT) layout/patch_enable.py
+	$(KLAYOUT) layout/patch_driver.py
+	$(KLAYOUT) layout/patch_clamp.py
 
 # Magic gives the capacitance, the script the named fingers and the bus ladder
 extract: gds
@@ -52,6 +55,8 @@ signoff: all
 	status=0; \
 	signoff run signoff/patch.toml -j $(JOBS) || status=1; \
 	signoff run signoff/patch_shunt.toml -j $(JOBS) || status=1; \
+	signoff run signoff/patch_detector.toml -j $(JOBS) || status=1; \
+	signoff run signoff/patch_driver.toml -j $(JOBS) || status=1; \
 	signoff run signoff/patch_enable.toml -j $(JOBS) || status=1; \
 	exit $$status
 

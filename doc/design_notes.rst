@@ -146,6 +146,30 @@ No single extracted capacitor causes it. In scratch copies of the fast_cold deck
 
 A truncation error tolerance of 1 (trtol, against 7 by default) ran enable_toggle at all five corners and all five crossings. At tt it moved the figures of every bench by under 2 %, most by under 0.5 %, and did not lengthen the runs, 148 s of CPU for the other benches against 154 s, and 220 s for hbm_powerdown against 219 s (signoff sim, tt). signoff/patch.toml now sets it for every bench. With it every bench of that configuration ran at the five corners and met its rows there (signoff sim, no mismatch samples).
 
+With the detector and the driver drawn, the fault cuts the layout script and the schematic, and the benches simulate their extraction. The fault check gives on_ns of 484 ns at tt, 369 ns at slow_cold, 367 ns at slow_hot, 728 ns at fast_cold and 735 ns at fast_hot, so hbm_window still fails at the slow corners only, by 81 to 83 ns (signoff run signoff/patch.toml --only faults). The detector's own configuration also plants it, as fault_detector_resistor_tau, where detector_tau fails at every corner.
+
+Folded pull-up refused by LVS
+-----------------------------
+
+The INV2 pull-up is a single 80 um stripe of rhigh in the first schematic, too long for the driver's height, so the driver layout folds it into six 12.77 um stripes with five bends. The kit's model gives both the same effective length of 80.0 um. LVS still failed, because it compares a bent resistor's drawn length with the bends counted (``XR2 is rhigh W=0.5 L=80 in the schematic and W=0.5 L=82.52 in the layout``, signoff run signoff/patch_driver.toml --only lvs). The schematic now gives the stripes and bends as drawn, and LVS matches.
+
+First driver layout failed DRC
+------------------------------
+
+The first driver layout broke five rules (signoff run signoff/patch_driver.toml --only drc). The NWell reached only the tie cell's own 0.24 um past the well ties, where thick oxide needs 0.62 um (NW.e1). The stacks from Metal1 to Metal5 with one cut left Metal2 to Metal4 pads under the least area (M2.d, M3.d, M4.d). The strap from the INV1 input PMOS to its well tie was one Metal1 width wide and left a notch against the via column (M1.a, M1.b). The wells now reach 0.62 um past the ties, the stacks have two by two cuts, and the strap is 0.4 um wide and overlaps the via column, so the kit's deck finds no violation.
+
+Detector-resistor fault cut in the layout alone
+-----------------------------------------------
+
+Once the detector was drawn, the fault fault_detector_resistor had to cut the resistor in the layout script, since every bench simulates the extraction. With the cut in the layout alone, LVS of the detector failed (``XR is rhigh W=0.5 L=273.86 in the schematic and W=0.5 L=30.46 in the layout``, signoff run signoff/patch_detector.toml --only lvs on a copy with the cut), and ``signoff extract`` refused to write the netlist. The fault now cuts the layout script and the schematic together, so the faulted copy still matches its layout.
+
+EN edges stopped the simulator on the extracted driver
+------------------------------------------------------
+
+With the detector and the driver simulated from their extraction, two runs of the whole spec stopped with a time step too small at node xdut.det, which voids four enable rows at one corner each (signoff run signoff/patch.toml --only faults, whose clean run simulates every row). The enable_settle bench stopped at fast_cold at 2.23 ms, as EN settles, and the enable_toggle bench at slow_hot at the first point of EN's rising edge, as it does at three crossings on the schematic.
+
+Magic gives each resistor body a node of its own, with the body's capacitance to the substrate and to the wires above it, and signoff ties that node to ground through 1 POhm. Reruns of the two saved decks by hand show how fragile the edge is. Without the three body nodes both runs finish, with EN settled after 245.6 us at fast_cold and held at 0.99999 of the rail at slow_hot. Without the driver's two body nodes alone the slow_hot run finishes, and without the detector's it does not. One more femtofarad on DET lets the fast_cold run finish but not the slow_hot one, and so does a body node tied to ground through 1 GOhm or 1 MOhm in place of 1 POhm. The stop is therefore the enable gate's known fragility at EN edges, which small changes of the netlist move from corner to corner, and not a fault of the drawn cells. It is not fixed, and the four rows stand in signoff/pending.
+
 Crossings
 ---------
 
