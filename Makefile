@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all gds extract picture plots sim zap test signoff check crossings sweep clean
+.PHONY: all gds extract picture plots results sim zap test signoff check crossings sweep clean
 
 all: extract
 
@@ -23,9 +23,11 @@ extract: gds
 	signoff extract layout/patch_shunt_magic.toml patch_shunt
 	python3 layout/extract_shunt.py build/gds/patch_shunt.gds build/extracted/patch_shunt.spice build/shunt/patch_shunt.spice
 
-# layout picture for the documentation
+# layout pictures for the documentation
 picture: gds
 	$(KLAYOUT) layout/picture.py
+	PICTURE_GDS=build/gds/patch_clamp.gds PICTURE_PNG=doc/patch_clamp_layout.png PICTURE_TOP_METALS=shown \
+	  $(KLAYOUT) layout/picture.py
 
 # datasheet plots, each from its own runs at three corners
 PLOT_BENCHES := hbm ramp shunt_iv
@@ -39,6 +41,10 @@ plots: all
 	done
 	python3 -m plots.datasheet build/plots doc
 
+# the datasheet's table of rows, from the last whole run of every configuration
+results:
+	python3 -m plots.results build/signoff doc/datasheet.rst $(CONFIGURATIONS)
+
 # one bench at one corner, no mismatch samples
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
@@ -50,14 +56,15 @@ zap:
 test:
 	python3 -m unittest discover -s tests -t . -v
 
-# Both configurations run even when the first fails.
+# Every configuration runs whole, even when one before it fails.
+CONFIGURATIONS := signoff/patch.toml signoff/patch_shunt.toml signoff/patch_detector.toml \
+  signoff/patch_driver.toml signoff/patch_enable.toml signoff/patch_clamp.toml
+
 signoff: all
 	status=0; \
-	signoff run signoff/patch.toml -j $(JOBS) || status=1; \
-	signoff run signoff/patch_shunt.toml -j $(JOBS) || status=1; \
-	signoff run signoff/patch_detector.toml -j $(JOBS) || status=1; \
-	signoff run signoff/patch_driver.toml -j $(JOBS) || status=1; \
-	signoff run signoff/patch_enable.toml -j $(JOBS) || status=1; \
+	for configuration in $(CONFIGURATIONS); do \
+	  signoff run $$configuration -j $(JOBS) || status=1; \
+	done; \
 	exit $$status
 
 check: test signoff

@@ -168,7 +168,7 @@ EN edges stopped the simulator on the extracted driver
 
 With the detector and the driver simulated from their extraction, two runs of the whole spec stopped with a time step too small at node xdut.det, which voids four enable rows at one corner each (signoff run signoff/patch.toml --only faults, whose clean run simulates every row). The enable_settle bench stopped at fast_cold at 2.23 ms, as EN settles, and the enable_toggle bench at slow_hot at the first point of EN's rising edge, as it does at three crossings on the schematic.
 
-Magic gives each resistor body a node of its own, with the body's capacitance to the substrate and to the wires above it, and signoff ties that node to ground through 1 POhm. Reruns of the two saved decks by hand show how fragile the edge is. Without the three body nodes both runs finish, with EN settled after 245.6 us at fast_cold and held at 0.99999 of the rail at slow_hot. Without the driver's two body nodes alone the slow_hot run finishes, and without the detector's it does not. One more femtofarad on DET lets the fast_cold run finish but not the slow_hot one, and so does a body node tied to ground through 1 GOhm or 1 MOhm in place of 1 POhm. The stop is therefore the enable gate's known fragility at EN edges, which small changes of the netlist move from corner to corner, and not a fault of the drawn cells. It is not fixed, and the four rows stand in signoff/pending.
+Magic gives each resistor body a node of its own, with the body's capacitance to the substrate and to the wires above it, and signoff ties that node to ground through 1 POhm. Reruns of the two saved decks by hand show how fragile the edge is. Without the three body nodes both runs finish, with EN settled after 245.6 us at fast_cold and held at 0.99999 of the rail at slow_hot. Without the driver's two body nodes alone the slow_hot run finishes, and without the detector's it does not. One more femtofarad on DET lets the fast_cold run finish but not the slow_hot one, and so does a body node tied to ground through 1 GOhm or 1 MOhm in place of 1 POhm. The stop is therefore the enable gate's known fragility at EN edges, which small changes of the netlist move from corner to corner, and not a fault of the drawn cells. The truncation error tolerance of the enable gate's note above, merged later, lets both runs finish on the three drawn cells. enable_settle then settles after 255.8 us at fast_cold with 17.3 nA of pull, and enable_toggle holds EN at 0.99999 of the rail at slow_hot with 7.9 nA of entry pull (signoff sim, each bench at its corner).
 
 Crossings
 ---------
