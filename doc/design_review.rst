@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed. The findings below were w
      - A half-width shunt may still pass hbm_typical.
      - Minor
      - The planted fault is a quarter-width shunt.
-     - fault_quarter_shunt, caught by hbm_typical (7.36 V at tt). Its model half, fault_quarter_shunt_model, waits for the model and is listed in signoff/pending.
+     - fault_quarter_shunt, caught by hbm_typical (7.36 V at tt), and fault_quarter_shunt_model, caught by model_peak at every corner.
    * - R9
      - A 10:1 EN coupling leaves EN 0.45 V below a 5 V rail, and a 1 uA pull-up hides IDDQ defects.
      - Minor
@@ -101,17 +101,17 @@ The plan's second revision (EN into the driver, a weak EN pull-up, window_releas
      - shunt_iv forced 5 V through 0.5 Ohm, so a quarter shunt never reached 1.2 A and its measure voided the run, which is no catch.
      - Serious
      - shunt_iv is forced from 17 V through 4 Ohm. 15 V reached only 2.47 A on the drawn shunt, short of the 2.5 A of a 4 kV zap. The quarter width is planted in the layout script, the schematic and the extraction script together.
-     - fault_quarter_shunt, caught by hbm_typical. A quarter shunt reaches 1.2 A at 7.35 V in shunt_iv at tt. The model half, fault_quarter_shunt_model, waits for the model and is listed in signoff/pending.
+     - fault_quarter_shunt, caught by hbm_typical. A quarter shunt reaches 1.2 A at 7.35 V in shunt_iv at tt, so fault_quarter_shunt_model finds data at its peak and is caught by model_peak.
    * - R14
      - Once a cell is drawn its simulations use the extraction of its GDS, so a fault planted in its schematic alone changes nothing.
      - Serious
      - A drawn cell's fault goes into its layout script, and into its schematic where LVS compares the size, with a build that redraws and re-extracts.
-     - fault_quarter_shunt patches the shunt's layout script, schematic and extraction script and rebuilds with ``make extract``. fault_detector_resistor patches the detector's schematic while the detector is schematic, and moves to its layout script when it is drawn (listed in signoff/pending under patch_detector).
+     - fault_quarter_shunt patches the shunt's layout script, schematic and extraction script and rebuilds with ``make extract``. fault_detector_resistor patches the detector's layout script and its schematic together and redraws, since LVS fails on a cut in the layout alone.
    * - R15
      - Magic's flat extraction of the whole clamp renames the fingers, so benches that read them by name die there, and the top straps enter no row.
      - Minor
      - The whole clamp's row comes from a bench that reads only the rail and the supply, and the top straps are kept at 20 mOhm or less by calculation.
-     - Not built. The whole clamp is not drawn yet and is listed in signoff/pending under patch_clamp.
+     - The whole clamp's configuration, with DRC, LVS and the row clamp_window from the window bench, which reads the rail and DET. The top script prints each strap's resistance from the drawn bars and the kit's sheet and via resistance, at most 14.1 mOhm at 27 C.
    * - R16
      - Leakage and subthreshold devices spread by thousands over the corners, and rhigh would need 150 to 400 MOhm, so only a PMOS in strong inversion with W/L near 1e-4 fits an EN pull-up of 2.9 to 20 nA.
      - Minor
@@ -160,7 +160,7 @@ The enable gate that P2 brought departs from the plan, so it was reviewed by one
    * - C1
      - A tester drives EN high from power-up and then low through 1 kOhm with a 10 ns edge. ngspice stops with a time step too small at tt, slow_cold and fast_cold, and no bench drove EN from high to low.
      - Serious
-     - The stack's gates are fed through about 1 MOhm of rhigh, the latch keeper is one device behind about 1 MOhm, and the bench switch that releases the driver is 10 Ohm rather than 10 mOhm. At three of the crossings ngspice still stops at the first point of EN's rising edge, which is listed in signoff/pending.
+     - The stack's gates are fed through about 1 MOhm of rhigh, the latch keeper is one device behind about 1 MOhm, and the bench switch that releases the driver is 10 Ohm rather than 10 mOhm. On the drawn cells ngspice still stopped at the first point of EN's rising edge at some corners, until every bench ran at a truncation error tolerance of 1 (design note "EN edges stopped the simulator after extraction").
      - The enable_toggle bench (EN high, low, high, released) and its project rows entry_pull and enable_hold at every corner.
    * - C2
      - On every EN edge the quasi-static model pulls the stack's inner nodes 5 to 8 V below VSS, beyond what an hv device stands, though a real floating node would stop near EN plus a threshold.
