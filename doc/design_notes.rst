@@ -160,3 +160,5 @@ Crossings
 ---------
 
 Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the present design every row and budget holds there except entry_pull and enable_hold, whose bench stops at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), and the longest window release, 6.1 us (window bench). slow_hot_long gives the slowest enable_settle, 550 us.
+
+With the detector and the driver extracted, the crossings were run again. Every row and budget still holds except the four enable rows. The enable_toggle bench now stops at fast_hot_low only, and the enable_settle bench stops at slow_hot_long at 2.54 ms, as at fast_cold among the corners (see "EN edges stopped the simulator on the extracted driver"). fast_hot_low still gives the lowest V_T, 1.142 V, and the longest window release, 5.97 us. The slowest enable_settle that ran is 484 us at slow_cold_long.
