@@ -2,14 +2,17 @@ PATCH driver lag threshold with the shunt as its load
 .include ../ip/patch_driver.sp
 .include ../ip/patch_shunt.sp
 
-* driver and shunt, with the clamp's wire loads
+* driver and shunt
 * The shunt's drain has its own feed. On the driver's rail its current would pull VDD down,
 * close the clamp's loop around the bench and make it oscillate at the threshold. EN sits on
 * the rail, where a floating EN settles.
 XDRIVER DET VDD GATE VDD 0 patch_driver
 XSHUNT GATE DRAIN 0 patch_shunt
-XWDET DET 0 cparasitic c=20f
-XWGATE GATE 0 cparasitic c=150f
+
+* top wires
+* the whole clamp's flat extraction less the cells' own
+XWDET DET 0 cparasitic c=14f
+XWGATE GATE 0 cparasitic c=2f
 
 * supply
 VSUPPLY SOURCE 0 pwl(0 0 10u {vdd})
