@@ -6,6 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import PIN_DATATYPE, TEXT_DATATYPE, Drawing, fail, via_rows  # noqa: E402
 from extract_shunt import read_kit  # noqa: E402
 
 GDS_FOLDER = os.environ.get("CLAMP_GDS_FOLDER", "build/gds")
@@ -34,50 +35,10 @@ FARM_GAP = 2.0
 WIRE = 1.0
 DET_TRACK_GAP = 2.0
 
-LAYERS = {
-    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
-}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("patch_clamp")
-
-
-def fail(message):
-    # KLayout exits with status 0 on a SystemExit that carries a message.
-    print(f"error: {message}", file=sys.stderr, flush=True)
-    sys.exit(1)
-
-
-def layer(name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def pin(metal, name, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + ".pin", x1, y1, x2, y2)
-    top.shapes(layer(metal + ".text")).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def pcell(name, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        fail(f"library SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
-
-
-def via_rows(length, size, space, enclosure):
-    return int((length - 2 * enclosure + space) // (size + space) + 1e-9)
+drawing = Drawing("patch_clamp")
+layout, top = drawing.layout, drawing.top
+layer, box, place, pin, pcell = drawing.layer, drawing.box, drawing.place, drawing.pin, drawing.pcell
 
 
 def read_cell(name):
@@ -168,7 +129,7 @@ def farm(left, right, bottom, top_edge):
                   vn_columns=via_rows(width, 0.19, 0.29, 0.1), vn_rows=via_rows(height, 0.19, 0.29, 0.1),
                   vt1_columns=via_rows(width, 0.42, 0.42, 0.5), vt1_rows=via_rows(height, 0.42, 0.42, 0.5),
                   vt2_columns=via_rows(width, 0.9, 1.06, 0.6), vt2_rows=via_rows(height, 0.9, 1.06, 0.6))
-    top.insert(pya.DCellInstArray(stack.cell_index(), pya.DTrans((left + right) / 2, (bottom + top_edge) / 2)))
+    place(stack, (left + right) / 2, (bottom + top_edge) / 2)
     cuts = {
         "Via2": via_rows(width, 0.19, 0.29, 0.1) * via_rows(height, 0.19, 0.29, 0.1),
         "TopVia1": via_rows(width, 0.42, 0.42, 0.5) * via_rows(height, 0.42, 0.42, 0.5),
@@ -195,7 +156,7 @@ _, stub = placed["patch_shunt"]["pins"]["GATE"]
 _, gate = placed["patch_driver"]["pins"]["GATE"]
 column = stub.right - WIRE / 2
 pad = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
-top.insert(pya.DCellInstArray(pad.cell_index(), pya.DTrans(column, stub.center().y)))
+place(pad, column, stub.center().y)
 box("Metal2", stub.right - 2 * WIRE, stub.bottom, stub.right, stub.top)
 box("Metal5", column - WIRE / 2, stub.center().y, column + WIRE / 2, gate.top)
 box("Metal5", column - WIRE / 2, gate.bottom, gate.right, gate.top)
@@ -213,7 +174,7 @@ for net, column in columns.items():
         _, end = pins_of[net]
         y = end.center().y
         box("Metal3", min(end.left, column), end.bottom, max(end.right, column), end.top)
-        top.insert(pya.DCellInstArray(via.cell_index(), pya.DTrans(column, y)))
+        place(via, column, y)
         ends.append(y)
     if net == "DET":
         ends.append(det_track + WIRE / 2)
@@ -226,7 +187,7 @@ box("Metal4", columns["DET"] - WIRE / 4, det_track, detector_column + WIRE / 2, 
 box("Metal4", detector_column - WIRE / 2, detector_det.bottom, detector_column + WIRE / 2, det_track + WIRE)
 box("Metal2", detector_column - WIRE / 2, detector_det.bottom, detector_det.right, detector_det.top)
 det_via = pcell("via_stack", b_layer="Metal2", t_layer="Metal4", vn_columns=2, vn_rows=2)
-top.insert(pya.DCellInstArray(det_via.cell_index(), pya.DTrans(detector_column, detector_det.center().y)))
+place(det_via, detector_column, detector_det.center().y)
 
 # EN pin on its channel column, below the tracks
 en_column = columns["EN"]

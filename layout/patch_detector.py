@@ -1,7 +1,11 @@
 # PATCH RC detector layout: the window MIM with the folded rhigh beside it, between a VSS band and a VDD band
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing  # noqa: E402
 
 # window resistor, as in the schematic
 RESISTOR_WIDTH = 0.5
@@ -20,43 +24,11 @@ PLATE_MARGIN = 0.6
 
 GDS = os.environ.get("DETECTOR_GDS", "build/gds/patch_detector.gds")
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("patch_detector")
+drawing = Drawing("patch_detector")
+layout, top = drawing.layout, drawing.top
+box, place, pcell, pin = drawing.box, drawing.place, drawing.pcell, drawing.pin
 
-LAYERS = {
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
-}
 BAND_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-
-
-def layer(name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
-def pcell(name, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise SystemExit(f"error: library SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
-
-
-def pin(metal, name, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + ".pin", x1, y1, x2, y2)
-    top.shapes(layer(metal + ".text")).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 def band(name, y1, y2):

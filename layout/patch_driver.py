@@ -1,7 +1,11 @@
 # PATCH driver layout: C_gc and the INV2 MIM side by side, the transistors in one row above the INV2 MIM
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing  # noqa: E402
 
 # MIM sides, as in the schematic
 GATE_CAPACITOR = 60.0
@@ -29,49 +33,11 @@ TRACK_WIDTH = 0.4
 
 GDS = os.environ.get("DRIVER_GDS", "build/gds/patch_driver.gds")
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("patch_driver")
+drawing = Drawing("patch_driver")
+layout, top = drawing.layout, drawing.top
+layer, box, place, pcell, pin, label = drawing.layer, drawing.box, drawing.place, drawing.pcell, drawing.pin, drawing.label
 
-LAYERS = {
-    "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
-    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
-    "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
-}
 BAND_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-
-
-def layer(name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
-def pcell(name, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise SystemExit(f"error: library SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
-
-
-def pin(metal, name, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + ".pin", x1, y1, x2, y2)
-    label(metal, name, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def label(metal, name, x, y):
-    top.shapes(layer(metal + ".text")).insert(pya.DText(name, pya.DTrans(x, y)))
 
 
 def band(name, y1, y2):

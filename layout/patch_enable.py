@@ -1,7 +1,11 @@
 # PATCH enable gate layout: the 250-device pull-up stack in one n-well, the latch, keepers, resistors and MIM
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing  # noqa: E402
 
 # pull-up stack
 # Rows of an odd count, so that each row leaves at its bottom where the next row enters at its top.
@@ -53,38 +57,12 @@ WIDTH = MIM_LEFT + MIM_SIDE + 0.6
 
 GDS = os.environ.get("ENABLE_GDS", "build/gds/patch_enable.gds")
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("patch_enable")
+drawing = Drawing("patch_enable")
+layout, top = drawing.layout, drawing.top
+box, place, pcell, pin = drawing.box, drawing.place, drawing.pcell, drawing.pin
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Via1": (19, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-}
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-
-
-def layer(name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y, rotation=pya.DTrans.R0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
-
-
-def pcell(name, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise SystemExit(f"error: library SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
 
 
 def via(bottom, top_layer, x, y, columns=1, rows=1):
@@ -102,12 +80,6 @@ def vertical(metal, x, y1, y2, width=0.4):
 
 def horizontal(metal, y, x1, x2, width=0.4):
     box(metal, x1, y - width / 2, x2, y + width / 2)
-
-
-def pin(metal, name, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + ".pin", x1, y1, x2, y2)
-    top.shapes(layer(metal + ".text")).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
 def upright(cell, x, y, source_on_top):

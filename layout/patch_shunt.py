@@ -1,7 +1,11 @@
 # PATCH shunt layout: forty sg13_hv_nmos fingers in one row between a drain spine and a source spine
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, via_rows  # noqa: E402
 
 # finger
 FINGERS = 40
@@ -33,49 +37,13 @@ RING_GAP = 1.0
 
 GDS = os.environ.get("SHUNT_GDS", "build/gds/patch_shunt.gds")
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("patch_shunt")
+drawing = Drawing("patch_shunt")
+layout, top = drawing.layout, drawing.top
+box, place, pcell, pin = drawing.box, drawing.place, drawing.pcell, drawing.pin
 
-LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "Via1": (19, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
-}
+
 STRAP_METALS = ["Metal2", "Metal3", "Metal4", "Metal5"]
 SPINE_METALS = STRAP_METALS + ["TopMetal1", "TopMetal2"]
-
-
-def layer(name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def pcell(name, **parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None:
-        raise SystemExit(f"error: library SG13_dev has no PCell {name}; set KLAYOUT_PATH to the kit's klayout folder")
-    return cell
-
-
-def pin(metal, name, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    box(metal + ".pin", x1, y1, x2, y2)
-    top.shapes(layer(metal + ".text")).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def via_rows(length, size, space, enclosure):
-    return int((length - 2 * enclosure + space) // (size + space) + 1e-9)
 
 
 # row extent

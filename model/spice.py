@@ -6,6 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure.waveform import WaveformError, read_table
 from model.equations import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,29 +153,15 @@ def figures(text, names, run_name):
 
 def columns(path, names):
     """Named columns of a table that ngspice's wrdata writes with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such table")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise ModelError(f"{path}: fewer than two samples")
-    header = [name.lower() for name in rows[0]]
+    try:
+        header, table = read_table(path)
+    except WaveformError as error:
+        raise ModelError(str(error)) from None
+    header = [name.lower() for name in header]
     for name in names:
         if name.lower() not in header:
-            raise ModelError(f"{path}: no column {name}, only {', '.join(rows[0])}")
-
-    table = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(header):
-            raise ModelError(f"{path}, line {number}: {len(row)} fields where {len(header)} are named")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise ModelError(f"{path}, line {number}: a field is not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise ModelError(f"{path}, line {number}: a value is not finite")
-        table.append(values)
-    return [[row[header.index(name.lower())] for row in table] for name in names]
+            raise ModelError(f"{path}: no column {name}, only {', '.join(header)}")
+    return [table[header.index(name.lower())] for name in names]
 
 
 def subcircuit(netlist_text, cell):

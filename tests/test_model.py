@@ -149,7 +149,7 @@ class BlockResults(unittest.TestCase):
         self.assertEqual(current, [0.0, 0.5, 1.0])
 
     def test_missing_table_fails(self):
-        with self.assertRaisesRegex(ModelError, "no such table"):
+        with self.assertRaisesRegex(ModelError, "no such waveform file"):
             spice.columns(self.path / "none.txt", ["ion"])
 
     def test_missing_column_fails(self):
