@@ -8,8 +8,8 @@ class WaveformError(Exception):
     """A waveform file is missing, empty or garbled."""
 
 
-def read_table(path):
-    """Return (names, columns) of one wrdata table; the first column is time."""
+def read_table(path, scale="time"):
+    """Return (names, columns) of one wrdata table; the first column is the scale, time unless named."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -19,8 +19,8 @@ def read_table(path):
         raise WaveformError(f"{path}: fewer than two samples")
 
     names = lines[0]
-    if names[0] != "time":
-        raise WaveformError(f"{path}: the first column is {names[0]!r}, not time")
+    if scale is not None and names[0] != scale:
+        raise WaveformError(f"{path}: the first column is {names[0]!r}, not {scale}")
 
     columns = [[] for _ in names]
     for number, fields in enumerate(lines[1:], start=2):
@@ -35,7 +35,7 @@ def read_table(path):
                 raise WaveformError(f"{path}, line {number}: {field!r} is not finite")
             column.append(value)
 
-    time = columns[0]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path}: time does not increase")
+    swept = columns[0]
+    if any(later <= earlier for earlier, later in zip(swept, swept[1:])):
+        raise WaveformError(f"{path}: {names[0]} does not increase")
     return names, columns

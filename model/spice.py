@@ -154,7 +154,8 @@ def figures(text, names, run_name):
 def columns(path, names):
     """Named columns of a table that ngspice's wrdata writes with wr_singlescale and wr_vecnames."""
     try:
-        header, table = read_table(path)
+        # The scale is time in a transient and the swept source in a DC sweep.
+        header, table = read_table(path, scale=None)
     except WaveformError as error:
         raise ModelError(str(error)) from None
     header = [name.lower() for name in header]

@@ -174,6 +174,16 @@ class Table(unittest.TestCase):
             with self.assertRaises(WaveformError):
                 read_table(path)
 
+    def test_sweep_scale_when_asked(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table.txt"
+            write_table(path, ["v-sweep", "i(a)"], [[0.0, 0.1, 0.2], [0.0, 1e-6, 4e-6]])
+            with self.assertRaises(WaveformError):
+                read_table(path)
+            names, columns = read_table(path, scale=None)
+        self.assertEqual(names[0], "v-sweep")
+        self.assertEqual(columns[1], [0.0, 1e-6, 4e-6])
+
     def test_short_row_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "table.txt"
