@@ -104,7 +104,7 @@ Results
 
 The tables below are written by ``make crossings`` from what ``signoff sim`` left in
 its run folder. Do not edit them by hand. The run made 40 ngspice runs with
-2 at a time, and took 683.62 s of user CPU and 345.77 s of wall time.
+4 at a time, and took 756.45 s of user CPU and 196.65 s of wall time.
 Every value comes from ``signoff sim crossings/crossings.toml``, the row's bench at the
 corner in the second column, on the netlist in the last column.
 
@@ -112,51 +112,71 @@ corner in the second column, on the netlist in the last column.
    :header-rows: 1
 
    row,where,value,unit,netlist
-   hbm_typical,fast_hot_low,2.972977,V,schematic
-   hbm_typical,slow_cold_long,3.286471,V,schematic
-   hbm_typical,slow_hot_long,3.467892,V,schematic
-   hbm_typical,fast_cold_short,2.786294,V,schematic
-   hbm_typical,fast_hot_short,2.973826,V,schematic
-   hbm_peak,fast_hot_low,2.972977,V,schematic
-   hbm_peak,slow_cold_long,3.286471,V,schematic
-   hbm_peak,slow_hot_long,3.467892,V,schematic
-   hbm_peak,fast_cold_short,2.786294,V,schematic
-   hbm_peak,fast_hot_short,2.973826,V,schematic
-   hbm_stability,fast_hot_low,0.0,,schematic
-   hbm_stability,slow_cold_long,0.0,,schematic
-   hbm_stability,slow_hot_long,0.0,,schematic
-   hbm_stability,fast_cold_short,0.0,,schematic
-   hbm_stability,fast_hot_short,0.0,,schematic
-   hbm_window,fast_hot_low,5376.88,ns,schematic
-   hbm_window,slow_cold_long,2717.95,ns,schematic
-   hbm_window,slow_hot_long,3550.76,ns,schematic
-   hbm_window,fast_cold_short,2426.27,ns,schematic
-   hbm_window,fast_hot_short,2952.74,ns,schematic
-   ramp_current,fast_hot_low vdd=3.6,0.0182926,uA,schematic
-   ramp_current,slow_cold_long vdd=3.6,3.08015e-06,uA,schematic
-   ramp_current,slow_hot_long vdd=3.6,0.000693207,uA,schematic
-   ramp_current,fast_cold_short vdd=3.6,0.00018793,uA,schematic
-   ramp_current,fast_hot_short vdd=3.6,0.0181767,uA,schematic
-   finger_balance,fast_hot_low,0.12,%,schematic
-   finger_balance,slow_cold_long,0.07847,%,schematic
-   finger_balance,slow_hot_long,0.09677,%,schematic
-   finger_balance,fast_cold_short,0.09879,%,schematic
-   finger_balance,fast_hot_short,0.12,%,schematic
-   disable_release,fast_hot_low,137.291,ns,schematic
-   disable_release,slow_cold_long,123.797,ns,schematic
-   disable_release,slow_hot_long,134.495,ns,schematic
-   disable_release,fast_cold_short,92.6087,ns,schematic
-   disable_release,fast_hot_short,104.973,ns,schematic
-   window_release,fast_hot_low,5.97068,us,schematic
-   window_release,slow_cold_long,3.68368,us,schematic
-   window_release,slow_hot_long,4.21162,us,schematic
-   window_release,fast_cold_short,2.73104,us,schematic
-   window_release,fast_hot_short,3.21629,us,schematic
+   hbm_typical,fast_hot_low,2.972851,V,configured
+   hbm_typical,slow_cold_long,3.28579,V,configured
+   hbm_typical,slow_hot_long,3.467979,V,configured
+   hbm_typical,fast_cold_short,2.786146,V,configured
+   hbm_typical,fast_hot_short,2.973855,V,configured
+   hbm_peak,fast_hot_low,2.972851,V,configured
+   hbm_peak,slow_cold_long,3.28579,V,configured
+   hbm_peak,slow_hot_long,3.467979,V,configured
+   hbm_peak,fast_cold_short,2.786146,V,configured
+   hbm_peak,fast_hot_short,2.973855,V,configured
+   hbm_stability,fast_hot_low,0.0,,configured
+   hbm_stability,slow_cold_long,0.0,,configured
+   hbm_stability,slow_hot_long,0.0,,configured
+   hbm_stability,fast_cold_short,0.0,,configured
+   hbm_stability,fast_hot_short,0.0,,configured
+   hbm_window,fast_hot_low,5244.01,ns,configured
+   hbm_window,slow_cold_long,2675.78,ns,configured
+   hbm_window,slow_hot_long,3494.98,ns,configured
+   hbm_window,fast_cold_short,2347.56,ns,configured
+   hbm_window,fast_hot_short,2911.18,ns,configured
+   ramp_current,fast_hot_low vdd=3.6,0.0182926,uA,configured
+   ramp_current,slow_cold_long vdd=3.6,3.08015e-06,uA,configured
+   ramp_current,slow_hot_long vdd=3.6,0.000693206,uA,configured
+   ramp_current,fast_cold_short vdd=3.6,0.00018793,uA,configured
+   ramp_current,fast_hot_short vdd=3.6,0.0181766,uA,configured
+   finger_balance,fast_hot_low,0.12,%,configured
+   finger_balance,slow_cold_long,0.07849,%,configured
+   finger_balance,slow_hot_long,0.09678,%,configured
+   finger_balance,fast_cold_short,0.0988,%,configured
+   finger_balance,fast_hot_short,0.12,%,configured
+   disable_release,fast_hot_low,136.723,ns,configured
+   disable_release,slow_cold_long,121.474,ns,configured
+   disable_release,slow_hot_long,133.855,ns,configured
+   disable_release,fast_cold_short,91.8622,ns,configured
+   disable_release,fast_hot_short,104.423,ns,configured
+   disable_pull,fast_hot_low,9.34425,nA,configured
+   disable_pull,slow_cold_long,9.88611,nA,configured
+   disable_pull,slow_hot_long,7.91815,nA,configured
+   disable_pull,fast_cold_short,17.3146,nA,configured
+   disable_pull,fast_hot_short,13.8918,nA,configured
+   enable_settle,fast_hot_low,429.051,us,configured
+   enable_settle,slow_cold_long,504.689,us,configured
+   enable_settle,slow_hot_long,573.811,us,configured
+   enable_settle,fast_cold_short,236.607,us,configured
+   enable_settle,fast_hot_short,271.531,us,configured
+   entry_pull,fast_hot_low,9.34435,nA,configured
+   entry_pull,slow_cold_long,9.88612,nA,configured
+   entry_pull,slow_hot_long,7.91828,nA,configured
+   entry_pull,fast_cold_short,17.3146,nA,configured
+   entry_pull,fast_hot_short,13.8918,nA,configured
+   enable_hold,fast_hot_low,0.999878,,configured
+   enable_hold,slow_cold_long,0.999872,,configured
+   enable_hold,slow_hot_long,0.999984,,configured
+   enable_hold,fast_cold_short,0.999939,,configured
+   enable_hold,fast_hot_short,0.99994,,configured
+   window_release,fast_hot_low,5.89178,us,configured
+   window_release,slow_cold_long,3.61337,us,configured
+   window_release,slow_hot_long,4.14163,us,configured
+   window_release,fast_cold_short,2.68481,us,configured
+   window_release,fast_hot_short,3.17101,us,configured
    driver_vt_budget,fast_hot_low,1.14192,V,configured
-   driver_vt_budget,slow_cold_long,1.461889,V,configured
-   driver_vt_budget,slow_hot_long,1.327698,V,configured
-   driver_vt_budget,fast_cold_short,1.379967,V,configured
-   driver_vt_budget,fast_hot_short,1.226065,V,configured
+   driver_vt_budget,slow_cold_long,1.461846,V,configured
+   driver_vt_budget,slow_hot_long,1.327722,V,configured
+   driver_vt_budget,fast_cold_short,1.379971,V,configured
+   driver_vt_budget,fast_hot_short,1.226049,V,configured
    shunt_rail_budget,fast_hot_low,2.959852,V,configured
    shunt_rail_budget,slow_cold_long,3.269415,V,configured
    shunt_rail_budget,slow_hot_long,3.450285,V,configured
@@ -167,63 +187,63 @@ The verdicts as ``signoff sim`` printed them:
 
 ::
 
-   row hbm_typical, met on the schematic: 3.467892 V (at most 5) at slow_hot_long; 5 values from 2.7863 to 3.4679
-   row hbm_peak, met on the schematic: 3.467892 V (at most 5) at slow_hot_long; 5 values from 2.7863 to 3.4679
-   row hbm_stability, met on the schematic: 0 (at most 2) at fast_hot_low; 5 values from 0 to 0
-   row hbm_window, met on the schematic: 2426.27 ns (at least 450) at fast_cold_short; 5 values from 2426.3 to 5376.9
-   row ramp_current, met on the schematic: 0.0182926 uA (at most 100) at fast_hot_low vdd=3.6; 5 values from 3.0802e-06 to 0.018293
-   row finger_balance, met on the schematic: 0.12 % (at most 20) at fast_hot_low; 5 values from 0.07847 to 0.12
-   row disable_release, met on the schematic: 137.291 ns (at most 200) at fast_hot_low; 5 values from 92.609 to 137.29
-   row disable_pull, not measured: 1 of 5 runs gave no value: at slow_hot_long, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00253665, timestep = 1.25e-18: trouble with node "xdut.det", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/enable_settle/slow_hot_long/run.log
-   row enable_settle, not measured: 1 of 5 runs gave no value: at slow_hot_long, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00253665, timestep = 1.25e-18: trouble with node "xdut.det", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/enable_settle/slow_hot_long/run.log
-   row entry_pull, not measured: 1 of 5 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0012, timestep = 1.25e-18: trouble with node "xdut.det", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/enable_toggle/fast_hot_low/run.log
-   row enable_hold, not measured: 1 of 5 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0012, timestep = 1.25e-18: trouble with node "xdut.det", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/enable_toggle/fast_hot_low/run.log
-   row window_release, met on the schematic: 5.97068 us (at most 10) at fast_hot_low; 5 values from 2.731 to 5.9707
-   row driver_vt_budget, met: 1.14192 V (at least 1.1, at most 1.6) at fast_hot_low; 5 values from 1.1419 to 1.4619
+   row hbm_typical, met: 3.467979 V (at most 5) at slow_hot_long; 5 values from 2.7861 to 3.468
+   row hbm_peak, met: 3.467979 V (at most 5) at slow_hot_long; 5 values from 2.7861 to 3.468
+   row hbm_stability, met: 0 (at most 2) at fast_hot_low; 5 values from 0 to 0
+   row hbm_window, met: 2347.56 ns (at least 450) at fast_cold_short; 5 values from 2347.6 to 5244
+   row ramp_current, met: 0.0182926 uA (at most 100) at fast_hot_low vdd=3.6; 5 values from 3.0802e-06 to 0.018293
+   row finger_balance, met: 0.12 % (at most 20) at fast_hot_low; 5 values from 0.07849 to 0.12
+   row disable_release, met: 136.723 ns (at most 200) at fast_hot_low; 5 values from 91.862 to 136.72
+   row disable_pull, met: 17.3146 nA (at most 20) at fast_cold_short; 5 values from 7.9181 to 17.315
+   row enable_settle, met: 573.811 us (at most 1000) at slow_hot_long; 5 values from 236.61 to 573.81
+   row entry_pull, met: 17.3146 nA (at most 20) at fast_cold_short; 5 values from 7.9183 to 17.315
+   row enable_hold, met: 0.999872 (at least 0.9) at slow_cold_long; 5 values from 0.99987 to 0.99998
+   row window_release, met: 5.89178 us (at most 10) at fast_hot_low; 5 values from 2.6848 to 5.8918
+   row driver_vt_budget, met: 1.14192 V (at least 1.1, at most 1.6) at fast_hot_low; 5 values from 1.1419 to 1.4618
    row shunt_rail_budget, met: 3.450285 V (at most 3.5) at slow_hot_long; 5 values from 2.7731 to 3.4503
 
 Every figure that the benches printed, named by bench and corner:
 
 ::
 
-   hbm fast_hot_low: short_peak_a=1.2075, short_10=5.6358e-10, short_90=1.0566e-08, source_rise_ns=10.002, peak_rail_v=2.973, source_peak_a=1.2057, vdd_1ns=1.587, gate_1ns=1.3376, gate_ratio_1ns=0.84286, gate_3ns_v=1.9248, en_lag_peak_v=0.14845, shunt_peak_a=1.2055, ring_count=0, finger_spread_pct=0.12
-   hbm slow_cold_long: short_peak_a=1.2076, short_10=5.6352e-10, short_90=1.0568e-08, source_rise_ns=10.005, peak_rail_v=3.2865, source_peak_a=1.2057, vdd_1ns=1.7282, gate_1ns=1.4759, gate_ratio_1ns=0.85399, gate_3ns_v=2.0789, en_lag_peak_v=0.16365, shunt_peak_a=1.2054, ring_count=0, finger_spread_pct=0.07847
-   hbm slow_hot_long: short_peak_a=1.2075, short_10=5.6357e-10, short_90=1.0566e-08, source_rise_ns=10.002, peak_rail_v=3.4679, source_peak_a=1.2055, vdd_1ns=1.81, gate_1ns=1.5287, gate_ratio_1ns=0.84458, gate_3ns_v=2.1969, en_lag_peak_v=0.1785, shunt_peak_a=1.2049, ring_count=0, finger_spread_pct=0.09677
-   hbm fast_cold_short: short_peak_a=1.2076, short_10=5.6366e-10, short_90=1.0548e-08, source_rise_ns=9.9839, peak_rail_v=2.7863, source_peak_a=1.2059, vdd_1ns=1.5151, gate_1ns=1.2834, gate_ratio_1ns=0.8471, gate_3ns_v=1.8085, en_lag_peak_v=0.14082, shunt_peak_a=1.2059, ring_count=0, finger_spread_pct=0.09879
-   hbm fast_hot_short: short_peak_a=1.2076, short_10=5.6367e-10, short_90=1.0548e-08, source_rise_ns=9.9848, peak_rail_v=2.9738, source_peak_a=1.2058, vdd_1ns=1.5956, gate_1ns=1.3384, gate_ratio_1ns=0.8388, gate_3ns_v=1.9267, en_lag_peak_v=0.15404, shunt_peak_a=1.2055, ring_count=0, finger_spread_pct=0.12
-   window fast_hot_low: level_v=2.7, vdd_50n=0.807, tail_dip=3, late_peak=3, late_dip=0.80373, hold=5.3769e-06, last_rise=5.9707e-06, on_ns=5376.9, release_us=5.9707, vt_v=1.2127
-   window slow_cold_long: level_v=2.7, vdd_50n=0.96474, tail_dip=3, late_peak=3, late_dip=0.96491, hold=2.7179e-06, last_rise=3.6837e-06, on_ns=2717.9, release_us=3.6837, vt_v=1.5853
-   window slow_hot_long: level_v=2.7, vdd_50n=0.94857, tail_dip=3, late_peak=3, late_dip=0.94868, hold=3.5508e-06, last_rise=4.2116e-06, on_ns=3550.8, release_us=4.2116, vt_v=1.4132
-   window fast_cold_short: level_v=3.24, vdd_50n=0.85739, tail_dip=3.6, late_peak=3.6, late_dip=0.85776, hold=2.4263e-06, last_rise=2.731e-06, on_ns=2426.3, release_us=2.731, vt_v=1.449
-   window fast_hot_short: level_v=3.24, vdd_50n=0.8444, tail_dip=3.6, late_peak=3.6, late_dip=0.83837, hold=2.9527e-06, last_rise=3.2163e-06, on_ns=2952.7, release_us=3.2163, vt_v=1.2979
-   ramp fast_hot_low vdd=3.6: peak_shunt=1.8293e-08, peak_shunt_ua=0.018293, low_until=4.1681e-06, gate_low_peak_v=0.043131
-   ramp slow_cold_long vdd=3.6: peak_shunt=3.0801e-12, peak_shunt_ua=3.0802e-06, low_until=4.1682e-06, gate_low_peak_v=0.036141
-   ramp slow_hot_long vdd=3.6: peak_shunt=6.9321e-10, peak_shunt_ua=0.00069321, low_until=4.1681e-06, gate_low_peak_v=0.037009
-   ramp fast_cold_short vdd=3.6: peak_shunt=1.8793e-10, peak_shunt_ua=0.00018793, low_until=4.1679e-06, gate_low_peak_v=0.024994
+   hbm fast_hot_low: short_peak_a=1.2075, short_10=5.6374e-10, short_90=1.0564e-08, source_rise_ns=9.9999, peak_rail_v=2.9729, source_peak_a=1.2058, vdd_1ns=1.5755, gate_1ns=1.3413, gate_ratio_1ns=0.85131, gate_3ns_v=1.9264, en_lag_peak_v=0.1604, shunt_peak_a=1.2055, ring_count=0, finger_spread_pct=0.12
+   hbm slow_cold_long: short_peak_a=1.2074, short_10=5.6347e-10, short_90=1.0567e-08, source_rise_ns=10.004, peak_rail_v=3.2858, source_peak_a=1.2054, vdd_1ns=1.7156, gate_1ns=1.4753, gate_ratio_1ns=0.85992, gate_3ns_v=2.0828, en_lag_peak_v=0.17719, shunt_peak_a=1.2045, ring_count=0, finger_spread_pct=0.07849
+   hbm slow_hot_long: short_peak_a=1.2075, short_10=5.6366e-10, short_90=1.0573e-08, source_rise_ns=10.01, peak_rail_v=3.468, source_peak_a=1.2055, vdd_1ns=1.7963, gate_1ns=1.5303, gate_ratio_1ns=0.85193, gate_3ns_v=2.1974, en_lag_peak_v=0.19318, shunt_peak_a=1.2045, ring_count=0, finger_spread_pct=0.09678
+   hbm fast_cold_short: short_peak_a=1.2074, short_10=5.6363e-10, short_90=1.0579e-08, source_rise_ns=10.015, peak_rail_v=2.7861, source_peak_a=1.2058, vdd_1ns=1.5048, gate_1ns=1.286, gate_ratio_1ns=0.85461, gate_3ns_v=1.8088, en_lag_peak_v=0.15587, shunt_peak_a=1.2055, ring_count=0, finger_spread_pct=0.0988
+   hbm fast_hot_short: short_peak_a=1.2075, short_10=5.6361e-10, short_90=1.0575e-08, source_rise_ns=10.011, peak_rail_v=2.9739, source_peak_a=1.2058, vdd_1ns=1.5848, gate_1ns=1.3408, gate_ratio_1ns=0.84606, gate_3ns_v=1.9267, en_lag_peak_v=0.17023, shunt_peak_a=1.2054, ring_count=0, finger_spread_pct=0.12
+   window fast_hot_low: level_v=2.7, vdd_50n=0.80701, tail_dip=3, late_peak=3, late_dip=0.80374, hold=5.244e-06, last_rise=5.8918e-06, on_ns=5244, release_us=5.8918, vt_v=1.2346
+   window slow_cold_long: level_v=2.7, vdd_50n=0.96474, tail_dip=3, late_peak=3, late_dip=0.96487, hold=2.6758e-06, last_rise=3.6134e-06, on_ns=2675.8, release_us=3.6134, vt_v=1.5823
+   window slow_hot_long: level_v=2.7, vdd_50n=0.94857, tail_dip=3, late_peak=3, late_dip=0.9486, hold=3.495e-06, last_rise=4.1416e-06, on_ns=3495, release_us=4.1416, vt_v=1.4084
+   window fast_cold_short: level_v=3.24, vdd_50n=0.8574, tail_dip=3.6, late_peak=3.6, late_dip=0.85748, hold=2.3476e-06, last_rise=2.6848e-06, on_ns=2347.6, release_us=2.6848, vt_v=1.479
+   window fast_hot_short: level_v=3.24, vdd_50n=0.84441, tail_dip=3.6, late_peak=3.6, late_dip=0.83838, hold=2.9112e-06, last_rise=3.171e-06, on_ns=2911.2, release_us=3.171, vt_v=1.2934
+   ramp fast_hot_low vdd=3.6: peak_shunt=1.8293e-08, peak_shunt_ua=0.018293, low_until=4.1681e-06, gate_low_peak_v=0.043136
+   ramp slow_cold_long vdd=3.6: peak_shunt=3.0801e-12, peak_shunt_ua=3.0802e-06, low_until=4.1681e-06, gate_low_peak_v=0.036143
+   ramp slow_hot_long vdd=3.6: peak_shunt=6.9321e-10, peak_shunt_ua=0.00069321, low_until=4.1681e-06, gate_low_peak_v=0.03701
+   ramp fast_cold_short vdd=3.6: peak_shunt=1.8793e-10, peak_shunt_ua=0.00018793, low_until=4.1679e-06, gate_low_peak_v=0.024995
    ramp fast_hot_short vdd=3.6: peak_shunt=1.8177e-08, peak_shunt_ua=0.018177, low_until=4.1679e-06, gate_low_peak_v=0.025454
-   disable fast_hot_low: shunt_peak=0.021758, shunt_peak_ma=21.758, off=1.3729e-07, off_ns=137.29, recharge=2.4915e-08, recharge_ns=24.915
-   disable slow_cold_long: shunt_peak=0.020165, shunt_peak_ma=20.165, off=1.238e-07, off_ns=123.8, recharge=3.2586e-08, recharge_ns=32.586
-   disable slow_hot_long: shunt_peak=0.020329, shunt_peak_ma=20.329, off=1.3449e-07, off_ns=134.5, recharge=2.842e-08, recharge_ns=28.42
-   disable fast_cold_short: shunt_peak=0.027208, shunt_peak_ma=27.208, off=9.2609e-08, off_ns=92.609, recharge=2.0676e-08, recharge_ns=20.676
-   disable fast_hot_short: shunt_peak=0.027338, shunt_peak_ma=27.338, off=1.0497e-07, off_ns=104.97, recharge=1.8284e-08, recharge_ns=18.284
-   enable_settle fast_hot_low: pull=9.3471e-09, pull_na=9.3471, level_v=2.7, en_end_v=3, settled=0.0024122, settle_us=412.25
-   enable_settle slow_cold_long: pull=9.8861e-09, pull_na=9.8861, level_v=2.7, en_end_v=3, settled=0.002484, settle_us=484.05
-   enable_settle slow_hot_long: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00253665, timestep = 1.25e-18: trouble with node "xdut.det", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/enable_settle/slow_hot_long/run.log
-   enable_settle fast_cold_short: pull=1.7317e-08, pull_na=17.317, level_v=3.24, en_end_v=3.6, settled=0.0022263, settle_us=226.35
-   enable_settle fast_hot_short: pull=1.3899e-08, pull_na=13.899, level_v=3.24, en_end_v=3.6, settled=0.0022596, settle_us=259.62
-   enable_toggle fast_hot_low: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0012, timestep = 1.25e-18: trouble with node "xdut.det", tran simulation(s) aborted and 1 more; see build/crossings/run/spec/enable_toggle/fast_hot_low/run.log
+   disable fast_hot_low: shunt_peak=0.021756, shunt_peak_ma=21.756, off=1.3672e-07, off_ns=136.72, recharge=2.448e-08, recharge_ns=24.48
+   disable slow_cold_long: shunt_peak=0.020161, shunt_peak_ma=20.161, off=1.2147e-07, off_ns=121.47, recharge=3.1973e-08, recharge_ns=31.973
+   disable slow_hot_long: shunt_peak=0.020326, shunt_peak_ma=20.326, off=1.3385e-07, off_ns=133.85, recharge=2.8072e-08, recharge_ns=28.072
+   disable fast_cold_short: shunt_peak=0.027209, shunt_peak_ma=27.209, off=9.1862e-08, off_ns=91.862, recharge=2.0411e-08, recharge_ns=20.411
+   disable fast_hot_short: shunt_peak=0.027336, shunt_peak_ma=27.336, off=1.0442e-07, off_ns=104.42, recharge=1.8219e-08, recharge_ns=18.219
+   enable_settle fast_hot_low: pull=9.3442e-09, pull_na=9.3443, level_v=2.7, en_end_v=3, settled=0.0024291, settle_us=429.05
+   enable_settle slow_cold_long: pull=9.8861e-09, pull_na=9.8861, level_v=2.7, en_end_v=3, settled=0.0025047, settle_us=504.69
+   enable_settle slow_hot_long: pull=7.9181e-09, pull_na=7.9181, level_v=2.7, en_end_v=3, settled=0.0025738, settle_us=573.81
+   enable_settle fast_cold_short: pull=1.7315e-08, pull_na=17.315, level_v=3.24, en_end_v=3.6, settled=0.0022366, settle_us=236.61
+   enable_settle fast_hot_short: pull=1.3892e-08, pull_na=13.892, level_v=3.24, en_end_v=3.6, settled=0.0022715, settle_us=271.53
+   enable_toggle fast_hot_low: pull=9.3443e-09, entry_pull_na=9.3444, en_end_v=2.9996, vdd_end_v=3, en_held=0.99988
    enable_toggle slow_cold_long: pull=9.8861e-09, entry_pull_na=9.8861, en_end_v=2.9996, vdd_end_v=3, en_held=0.99987
-   enable_toggle slow_hot_long: pull=7.9183e-09, entry_pull_na=7.9183, en_end_v=2.9999, vdd_end_v=3, en_held=0.99998
-   enable_toggle fast_cold_short: pull=1.7317e-08, entry_pull_na=17.317, en_end_v=3.5998, vdd_end_v=3.6, en_held=0.99994
-   enable_toggle fast_hot_short: pull=1.3899e-08, entry_pull_na=13.899, en_end_v=3.5998, vdd_end_v=3.6, en_held=0.99994
+   enable_toggle slow_hot_long: pull=7.9183e-09, entry_pull_na=7.9183, en_end_v=3, vdd_end_v=3, en_held=0.99998
+   enable_toggle fast_cold_short: pull=1.7315e-08, entry_pull_na=17.315, en_end_v=3.5998, vdd_end_v=3.6, en_held=0.99994
+   enable_toggle fast_hot_short: pull=1.3892e-08, entry_pull_na=13.892, en_end_v=3.5998, vdd_end_v=3.6, en_held=0.99994
    driver_threshold fast_hot_low: vt_v=1.1419, vdd_v=2.9991
-   driver_threshold slow_cold_long: vt_v=1.4619, vdd_v=2.9991
+   driver_threshold slow_cold_long: vt_v=1.4618, vdd_v=2.999
    driver_threshold slow_hot_long: vt_v=1.3277, vdd_v=2.9992
    driver_threshold fast_cold_short: vt_v=1.38, vdd_v=3.5986
-   driver_threshold fast_hot_short: vt_v=1.2261, vdd_v=3.5988
+   driver_threshold fast_hot_short: vt_v=1.226, vdd_v=3.5988
    shunt_iv fast_hot_low: rail_0a4_v=1.7145, rail_1a2_v=2.9599, on_ohm=2.4665, peak_a=2.8898, leak=1.3712e-08, leak_na=13.712
    shunt_iv slow_cold_long: rail_0a4_v=1.8552, rail_1a2_v=3.2694, on_ohm=2.7245, peak_a=2.7975, leak=2.7312e-12, leak_na=0.0027312
    shunt_iv slow_hot_long: rail_0a4_v=1.9525, rail_1a2_v=3.4503, on_ohm=2.8752, peak_a=2.7514, leak=5.2554e-10, leak_na=0.52553
    shunt_iv fast_cold_short: rail_0a4_v=1.6163, rail_1a2_v=2.7731, on_ohm=2.311, peak_a=2.9386, leak=1.9085e-10, leak_na=0.19085
    shunt_iv fast_hot_short: rail_0a4_v=1.7145, rail_1a2_v=2.9599, on_ohm=2.4665, peak_a=2.8898, leak=1.84e-08, leak_na=18.4
-   Not a sign-off. Schematic of patch_enable; runs in build/crossings/run/spec
+   Not a sign-off. Configured netlists; runs in build/crossings/run/spec
