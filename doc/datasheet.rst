@@ -74,9 +74,222 @@ Slow transistors go with the short RC window, the worst case for the zap, and fa
 Results
 -------
 
-RESULTS_RUN
+Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs, which ended SIGNOFF PASS on all six configurations in 685 s. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row.
 
 .. results table, written by make results (plots/results.py) from the last whole run
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Netlist
+   * - hbm_typical
+     - at most 5 V
+     - 3.08
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - hbm_peak
+     - at most 5 V
+     - 3.08
+     - 3.287
+     - 3.47
+     - 2.785
+     - 2.973
+     - extracted
+   * - hbm_stability
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - hbm_window
+     - at least 450 ns
+     - 2818
+     - 1261
+     - 1435
+     - 5238
+     - 5937
+     - extracted
+   * - ramp_current
+     - at most 100 uA
+     - 0.0002005
+     - 3.058e-06
+     - 0.0006883
+     - 0.0001892
+     - 0.01829
+     - extracted
+   * - step_recovery
+     - at most 1 uA
+     - 0.0002035
+     - 3.123e-06
+     - 0.0006951
+     - 0.0001929
+     - 0.01843
+     - extracted
+   * - standby_current
+     - at most 1000 nA
+     - 
+     - 
+     - 
+     - 
+     - 19.85
+     - extracted
+   * - standby_power
+     - at most 66 nW
+     - 0.3056
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - standby_power_stretch (stretch)
+     - at most 10 nW
+     - 0.3056
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - finger_balance
+     - at most 20 %
+     - 0.09693
+     - 0.07849
+     - 0.09679
+     - 0.09879
+     - 0.12
+     - extracted
+   * - finger_balance_mismatch
+     - at most 20 %
+     - 1.796
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - model_agreement
+     - at most 10 %
+     - 0.189
+     - 0.2505
+     - 0.2753
+     - 0.1519
+     - 0.1612
+     - model
+   * - disable_release
+     - at most 200 ns
+     - 110.2
+     - 92.42
+     - 103.1
+     - 118.7
+     - 133.1
+     - extracted
+   * - disable_pull
+     - at most 20 nA
+     - 12.22
+     - 9.886
+     - 7.918
+     - 17.31
+     - 13.89
+     - extracted
+   * - hbm_powerdown
+     - at most 5 V
+     - 3.082
+     - 3.289
+     - 3.472
+     - 2.787
+     - 2.975
+     - extracted
+   * - enable_settle
+     - at most 1000 us
+     - 360.1
+     - 469.8
+     - 534.3
+     - 255.8
+     - 293.1
+     - extracted
+   * - entry_pull
+     - at most 20 nA
+     - 12.22
+     - 9.886
+     - 7.918
+     - 17.31
+     - 13.89
+     - extracted
+   * - enable_hold
+     - at least 0.9
+     - 0.9999
+     - 0.9999
+     - 1
+     - 0.9999
+     - 0.9999
+     - extracted
+   * - window_release
+     - at most 10 us
+     - 3.316
+     - 1.605
+     - 1.751
+     - 5.901
+     - 6.462
+     - extracted
+   * - model_peak
+     - at most 5 V
+     - 3.074
+     - 3.279
+     - 3.46
+     - 2.781
+     - 2.968
+     - model
+   * - shunt_rail_1a2 (patch_shunt)
+     - at most 3.5 V
+     - 3.065
+     - 3.269
+     - 3.45
+     - 2.773
+     - 2.96
+     - extracted
+   * - detector_tau (patch_detector)
+     - at least 0.66 and at most 3 us
+     - 1.336
+     - 0.9609
+     - 0.8178
+     - 1.95
+     - 1.659
+     - extracted
+   * - driver_threshold (patch_driver)
+     - at least 1.1 and at most 1.6 V
+     - 1.379
+     - 1.462
+     - 1.328
+     - 1.38
+     - 1.226
+     - extracted
+   * - enable_gate_settle (patch_enable)
+     - at most 1000 us
+     - 357.8
+     - 467
+     - 531
+     - 254.1
+     - 291.3
+     - extracted
+   * - clamp_window (patch_clamp)
+     - at least 450 ns
+     - 2831
+     - 1264
+     - 1434
+     - 5259
+     - 5963
+     - extracted
+
 .. end of results table
 
 Curves
@@ -99,11 +312,48 @@ Layout
 
 .. image:: patch_clamp_layout.png
 
-LAYOUT_TEXT
+The four cells sit in one row between a VSS bus along the bottom edge and a VDD bus along the top, each 12 um of TopMetal2 and each a pin of the clamp. From left to right they are the shunt, the driver, the enable gate and the detector. The shunt, the enable gate and the detector are mirrored, so that the shunt's gate stub faces the driver's GATE pin and the DET and EN pins face the driver across a 6 um channel. GATE runs on Metal5, DET and EN on Metal4, and DET crosses over the enable gate to the detector. EN's pin is on Metal4 in that channel. The top's wires add about 14 fF to DET, 2 fF to GATE and 4 fF to EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - VDD strap (mOhm)
+     - VSS strap (mOhm)
+   * - patch_shunt
+     - 102.09 by 49.15
+     - 5,018
+     - 2.4
+     - on the bus
+   * - patch_driver
+     - 111.80 by 71.00
+     - 7,938
+     - on the bus
+     - on the bus
+   * - patch_enable
+     - 82.46 by 50.85
+     - 4,193
+     - 13.1
+     - 14.1
+   * - patch_detector
+     - 41.00 by 44.60
+     - 1,829
+     - 7.0
+     - on the bus
+   * - patch_clamp
+     - 355.35 by 95.00
+     - 33,758
+     -
+     -
+
+The strap resistances are calculated by the top script at 27 C from the drawn TopMetal2 bars and via farms and the kit's sheet and via resistances. They are about 15 % higher at 70 C and stay below 20 mOhm at every corner. Only the shunt's strap carries the zap, and it adds 2.4 mOhm to the shunt's own 65.6 mOhm of drain and source bus. The buses carry the other cells' currents of a few milliamperes at most, so the supply should be joined to them at the shunt's end, or along their length. Every cell and the whole clamp pass the kit's DRC deck with no violation and match their schematics in LVS.
 
 Known limits
 ------------
 
 - ngspice models channel conduction only, with no snapback or breakdown. Every figure describes the shunt as a gate-driven channel, and the parasitic bipolar action of a real NMOS under a zap is not simulated.
-- A supply that rises in nanoseconds through a low impedance fires the clamp, and the rail bounces for a few microseconds before it settles (window_release).
-- After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail. The rail then peaks a few millivolts above the plain zap (hbm_powerdown).
+- The clamp is specified for a 2 kV zap. At 4 kV the rail passes 5.0 V at tt and at the slow corners, in the model and the transistors alike (sweep document).
+- A supply that rises in nanoseconds through a low impedance fires the clamp, and the rail bounces for 1.6 to 6.5 us before it settles (window_release).
+- After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap (hbm_powerdown).

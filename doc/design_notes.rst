@@ -73,7 +73,7 @@ The rising edge was harder. Three causes were found and two removed.
 
 - The bench switch that releases the driver had 10 mOhm on and 1 POhm off. In series with the 1 kOhm driver it stopped the run at the first point of the rising edge, and so did a plain 1 mOhm resistor in its place. The switch is now 10 Ohm on and 1 TOhm off.
 - The kit's non-quasi-static model (rfmode = 1) on the stack ran the rising edge at the five corners, but enable_settle then stopped as the latch tripped at four of the ten corners, and two stayed after the keeper resistor and the switch fix. It also doubled the time of every bench, to 450 s of CPU for one hbm_powerdown run. It was not kept.
-- With the quasi-static stack, the gate and keeper resistors and the 10 Ohm switch, enable_settle runs at all ten corners, and enable_toggle at the five corners. At fast_hot_low, fast_hot_short and slow_hot_long it still stops at the first point of the rising edge. In scratch runs, moving the edge by 0.3 us and changing the solver settings (time step, integration method, node tolerance) each moved the failure to other corners or edges rather than removing it. Removing the stack removes it. The crossings are listed in signoff/pending for this.
+- With the quasi-static stack, the gate and keeper resistors and the 10 Ohm switch, enable_settle runs at all ten corners, and enable_toggle at the five corners. At fast_hot_low, fast_hot_short and slow_hot_long it still stops at the first point of the rising edge. In scratch runs, moving the edge by 0.3 us and changing the solver settings (time step, integration method, node tolerance) each moved the failure to other corners or edges rather than removing it. Removing the stack removes it. Those crossings stood in signoff/pending until a truncation error tolerance of 1 let them run (see "EN edges stopped the simulator after extraction").
 
 EN draws more than its settled current just after it goes low, while the stack's channel charge settles. A scratch deck of the same edge at fast_cold read 20.9 nA at 100 us, 17.5 nA at 300 us and 17.3 nA at 1 ms. An IDDQ measurement should therefore wait about 1 ms after EN goes low.
 
@@ -190,4 +190,4 @@ Whole clamp
 
 The first top script placed the enable gate's via farms with the via spacing of a small array. The kit's via cell spaces large arrays at 0.29 um, so the farm above the enable gate came out 14 um wider than asked, reached into the channel and shorted DET to VDD (LVS of the whole clamp, signoff run signoff/patch_clamp.toml --only drc,lvs). The same run found TopMetal2 straps wider than 30 um without slits, off-grid bar edges and a lone Metal3 via pad under the least area. The farms now count their cuts at the large-array spacing, the straps are rows of bars at most 20 um wide on the 5 nm grid, and the pad has two by two cuts. The deck then finds no violation and LVS matches.
 
-The schematic of the whole clamp no longer carries estimated wire loads, since LVS refuses them and the drawn wires can now be measured. Magic's flat extraction of the whole clamp holds 39.5 fF of wiring on DET, 350.5 fF on GATE and 41.6 fF on EN. The four cells' own extractions hold 25.5, 348.8 and 37.6 fF of that, so the top's wires add about 14, 2 and 4 fF, against the 20, 150 and 10 fF that were estimated before. The window bench at tt gives 2,831 ns on the flat extraction and 2,818 ns on the four extracted cells without the top's wires (signoff sim, window bench, tt, signoff/patch_clamp.toml and signoff/patch.toml).
+The schematic of the whole clamp no longer carries estimated wire loads, since LVS refuses them and the drawn wires can now be measured. Magic's flat extraction of the whole clamp holds 39.5 fF of wiring on DET, 350.5 fF on GATE and 41.6 fF on EN. The four cells' own extractions hold 25.5, 348.8 and 37.6 fF of that, so the top's wires add about 14, 2 and 4 fF, against the 20, 150 and 10 fF that were estimated before. The driver_threshold bench now loads DET and GATE with these 14 and 2 fF. The window bench at tt gives 2,831 ns on the flat extraction and 2,818 ns on the four extracted cells without the top's wires (signoff sim, window bench, tt, signoff/patch_clamp.toml and signoff/patch.toml).

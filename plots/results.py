@@ -55,10 +55,20 @@ def read_values(path):
     return found
 
 
-def source(row, netlists):
+def all_drawn(configuration):
+    """Whether every cell of a configuration has a layout, so that its runs simulate extractions."""
+    data = tomllib.loads(Path(configuration).read_text())
+    library = data.get("library", {})
+    layouts = {cell["name"]: cell.get("layout", library.get("layout")) for cell in data.get("cell", [])}
+    return all(layouts.get(name, library.get("layout")) for name in library.get("cells", []))
+
+
+def source(row, netlists, drawn):
+    # signoff names a run's netlists "configured" when they are the configuration's own, which
+    # are the extractions of the cells when every cell is drawn.
     if row["figure"].startswith("model."):
         return "model"
-    names = sorted(set(netlists))
+    names = sorted({"extracted" if drawn and name in ("configured", "layout") else name for name in netlists})
     return ", ".join(names)
 
 
@@ -69,6 +79,7 @@ def table(configurations, runs):
     for configuration in configurations:
         name = Path(configuration).stem
         values = read_values(Path(runs) / name / "spec" / "values.csv")
+        drawn = all_drawn(configuration)
         for row in rows_of(configuration):
             if row.get("stretch"):
                 label = f"{row['name']} (stretch)"
@@ -90,7 +101,7 @@ def table(configurations, runs):
                 netlists += [netlist for _, netlist in results]
             lines += [f"   * - {label}", f"     - {limit_text(row)}"]
             lines += [f"     - {cell}" for cell in cells]
-            lines += [f"     - {source(row, netlists) if netlists else 'no figure'}"]
+            lines += [f"     - {source(row, netlists, drawn) if netlists else 'no figure'}"]
     return lines
 
 

@@ -59,6 +59,16 @@ class Values(unittest.TestCase):
         agreement = lines.index("   * - agreement (demo)")
         self.assertEqual(lines[agreement + 7], "     - model")
 
+    def test_configured_netlist_is_extracted_only_when_every_cell_is_drawn(self):
+        text = ('[library]\ncells = ["one", "two"]\n[[cell]]\nname = "one"\nlayout = "one.gds"\n'
+                '[[spec]]\nname = "peak"\nfigure = "hbm.peak"\nmax = 5\n')
+        self.write("runs/half/spec/values.csv", "row,where,value,unit,netlist\npeak,tt,3.1,V,configured\n")
+        self.write("runs/whole/spec/values.csv", "row,where,value,unit,netlist\npeak,tt,3.1,V,configured\n")
+        half = self.write("signoff/half.toml", text)
+        whole = self.write("signoff/whole.toml", text + '[[cell]]\nname = "two"\nlayout = "two.gds"\n')
+        self.assertEqual(table([half], self.folder / "runs")[-1], "     - configured")
+        self.assertEqual(table([whole], self.folder / "runs")[-1], "     - extracted")
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,6 +1,6 @@
 # PATCH
 
-PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, stays off on supply ramps and steps, and draws about a nanowatt in standby. Every device is sg13_hv.
+PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, stays off on supply ramps and steps, and draws about a nanowatt in standby. Every device is sg13_hv. The datasheet for integrators is `doc/datasheet.rst`.
 
 An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
 
@@ -20,71 +20,88 @@ An RC detector watches the rail. On a nanosecond edge its node DET lags the rail
 
 | Port | Direction | Function | Allowed range |
 |---|---|---|---|
-| VDD | supply | the protected rail | 3.0 to 3.6 V, 0 to 70 C |
-| VSS | supply | its ground | |
-| EN | input | driven low, disables the clamp for IDDQ test; floating or driven to VDD, enables it | low at most 0.4 V, high at VDD; a negative clamp catches EN about 0.5 V below VSS; wiring at most 50 fF |
+| VDD | supply, TopMetal2 bus along the top edge | the protected rail | 3.0 to 3.6 V, 0 to 70 C |
+| VSS | supply, TopMetal2 bus along the bottom edge | its ground | |
+| EN | input, Metal4 | driven low, disables the clamp for IDDQ test; floating or driven to VDD, enables it | low at most 0.4 V, high at VDD; a negative clamp catches EN about 0.5 V below VSS; wiring at most 50 fF |
 
-A driver that holds EN low sinks 8 to 17 nA from the enable gate. That current settles about 1 ms after EN goes low, so an IDDQ measurement should wait that long. A tester that releases EN leaves it to the enable gate, which brings it to 0.9·VDD within 0.51 ms at the five corners and 0.55 ms at the crossings of their ranges.
+A driver that holds EN low sinks 8 to 17 nA from the enable gate. That current settles about 1 ms after EN goes low, so an IDDQ measurement should wait that long. A tester that releases EN leaves it to the enable gate, which brings it to 0.9·VDD within 0.54 ms at the five corners and 0.57 ms at the crossings of their ranges.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `ip/`. `ip/patch_clamp.sp` wires them with estimated wire loads.
+Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/patch_clamp.sp` wires them.
 
 | Block | Cell | Content |
 |---|---|---|
 | RC detector | patch_detector | 876 kOhm of rhigh from VDD to DET and 1.5 pF of MIM to VSS |
 | Enable gate | patch_enable | S_EN from VDD to DET, a DET-gated keeper that lifts EN in a zap, an NMOS that catches EN below VSS, 1 pF of MIM from EN to VDD, and a pull-up of 250 long hv PMOS in series with a latch that takes a released EN to the rail |
-| Driver | patch_driver | INV1 with a two-threshold lag pull-up, INV2 with a resistor pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, and 14 kOhm of rppd from GATE to VSS |
-| Shunt | patch_shunt | 40 fingers of 62.5 um at L = 0.45 um in one row, drawn in KLayout |
+| Driver | patch_driver | INV1 with a two-threshold lag pull-up, INV2 with a folded 240 kOhm rhigh pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, and 14 kOhm of rppd from GATE to VSS |
+| Shunt | patch_shunt | 40 fingers of 62.5 um at L = 0.45 um in one row |
 
 The shunt's fingers are separate instances named XF1 to XF40, so the benches read each finger's current by name. The design and its failures are described in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`, and the runs at the crossings of the corner ranges in `doc/crossings.rst`.
 
 ## Layout
 
-The shunt is the only block drawn so far. `layout/patch_shunt.py` places the kit's PCells, and `layout/extract_shunt.py` writes its extracted netlist, with each finger under its schematic name, the strap and spine resistances computed from the drawn widths, and Magic's capacitances.
+Each block is drawn by a short KLayout script in `layout/` that places the kit's PCells, and `layout/patch_clamp.py` places the four cells in one row between a VSS bus and a VDD bus of TopMetal2. `layout/extract_shunt.py` writes the shunt's extracted netlist, with each finger under its schematic name, the strap and spine resistances computed from the drawn widths, and Magic's capacitances. The other cells are simulated from Magic's extraction.
+
+![Layout of the whole clamp](doc/patch_clamp_layout.png)
+
+| Cell | Size | Area | Wiring | DRC | LVS |
+|---|---|---|---|---|---|
+| patch_shunt | 102.09 um by 49.15 um | 5,018 um² | 2,142 fF | no violation | 40 devices and 3 ports match |
+| patch_driver | 111.80 um by 71.00 um | 7,938 um² | 200 fF | no violation | match |
+| patch_enable | 82.46 um by 50.85 um | 4,193 um² | 279 fF | no violation | 259 devices and 4 ports match |
+| patch_detector | 41.00 um by 44.60 um | 1,829 um² | 55 fF | no violation | match |
+| patch_clamp | 355.35 um by 95.00 um | 33,758 um² | 2,765 fF | no violation | match |
+
+Areas and wiring are the figures of each cell's own configuration in the CI run below. The shunt's drain and source bus is 65.6 mOhm at 27 C as the whole shunt sees it, and the fingers k and 41 − k see the same bus, so the drawn shunt balances to 0.12 % at the HBM peak. The top's straps are at most 14.1 mOhm at 27 C by the top script's calculation, and the shunt's own strap, the only one that carries the zap, is 2.4 mOhm. The datasheet gives each strap.
 
 ![Layout of the shunt](doc/patch_shunt_layout.png)
 
-| Figure | Value |
-|---|---|
-| Size | 102.09 um by 49.15 um |
-| Area | 5,018 um² |
-| Drain bus at 27 C, as the whole shunt sees it | 35.2 mOhm |
-| Source bus at 27 C | 30.4 mOhm |
-| Drain and source bus | 65.6 mOhm |
-| DRC | no violation |
-| LVS | 40 devices and 3 ports match |
-
-The fingers k and 41 − k see the same bus, so the drawn shunt balances to 0.12 % at the HBM peak.
-
 ## Results
 
-All figures come from the whole sign-off run of `make check` in CI on a clean clone. The detector, the enable gate and the driver are simulated from their schematics with estimated wire loads, and the shunt from its drawn layout and extraction. signoff marks such mixed rows "met on the schematic", and its note names the three schematic cells. The worst corner is shown. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
+All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs and ended SIGNOFF PASS on all six configurations in 685 s. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
 
-| Row | Limit | Worst | Corner | Netlist | Status |
-|---|---|---|---|---|---|
-| hbm_typical, peak rail of the 2 kV zap | at most 5.0 V | 3.08 V | tt | schematic, drawn shunt | met |
-| hbm_peak, the same at every corner | at most 5.0 V | 3.47 V | slow_hot | schematic, drawn shunt | met |
-| hbm_stability, rail maxima after the current peak | at most 2 | 0 | every corner | schematic, drawn shunt | met |
-| hbm_window, shunt on-time after a 10 ns edge | at least 450 ns | 1,336 ns | slow_cold | schematic, drawn shunt | met |
-| ramp_current, 10 us ramp to 3.6 V | at most 100 uA | 0.018 uA | fast_hot | schematic, drawn shunt | met |
-| step_recovery, 400 mV step at 3.3 V | at most 1 uA | 0.018 uA | fast_hot | schematic, drawn shunt | met |
-| standby_current, 3.6 V, 70 C, fast | at most 1,000 nA | 21.0 nA | fast_hot | schematic, drawn shunt | met |
-| standby_power, 3.3 V, 27 C, typical | at most 66 nW | 0.39 nW | tt | schematic, drawn shunt | met |
-| standby_power_stretch | at most 10 nW | 0.39 nW | tt | schematic, drawn shunt | met |
-| finger_balance, at the HBM peak | at most 20 % | 0.12 % | fast_hot | schematic, drawn shunt | met |
-| finger_balance_mismatch, 10 samples | at most 20 % | 1.31 % | tt | schematic, drawn shunt | met |
-| model_agreement | at most 10 % | none | | | model not built |
-| window_release (project), last pass of 0.9·vdd | at most 10 us | 6.67 us | fast_hot | schematic, drawn shunt | met |
-| disable_release (project), EN low, 10 ns edge | at most 200 ns | 132 ns | fast_hot | schematic, drawn shunt | met |
-| disable_pull (project), EN driver current, settled | at most 20 nA | 17.3 nA | fast_cold | schematic, drawn shunt | met |
-| entry_pull (project), EN driver current 1 ms after IDDQ entry | at most 20 nA | 17.3 nA | fast_cold | schematic, drawn shunt | met |
-| enable_settle (project), released EN to 0.9·vdd | at most 1,000 us | 509 us | slow_hot | schematic, drawn shunt | met |
-| enable_hold (project), EN after low, high and release | at least 0.9·vdd | 0.9999·vdd | tt | schematic, drawn shunt | met |
-| hbm_powerdown (project), zap 20 ns after a power-down with EN released | at most 5.0 V | 3.47 V | slow_hot | schematic, drawn shunt | met |
-| shunt_rail_1a2 (shunt alone), rail at 1.2 A | at most 3.5 V | 3.45 V | slow_hot | drawn shunt | met |
+| Row | Limit | Worst | Corner | Netlist |
+|---|---|---|---|---|
+| hbm_typical, peak rail of the 2 kV zap | at most 5.0 V | 3.08 V | tt | extracted |
+| hbm_peak, the same at every corner | at most 5.0 V | 3.47 V | slow_hot | extracted |
+| hbm_stability, rail maxima after the current peak | at most 2 | 0 | every corner | extracted |
+| hbm_window, shunt on-time after a 10 ns edge | at least 450 ns | 1,261 ns | slow_cold | extracted |
+| ramp_current, 10 us ramp to 3.6 V | at most 100 uA | 0.018 uA | fast_hot | extracted |
+| step_recovery, 400 mV step at 3.3 V | at most 1 uA | 0.018 uA | fast_hot | extracted |
+| standby_current, 3.6 V, 70 C, fast | at most 1,000 nA | 19.9 nA | fast_hot | extracted |
+| standby_power, 3.3 V, 27 C, typical | at most 66 nW | 0.31 nW | tt | extracted |
+| standby_power_stretch | at most 10 nW | 0.31 nW | tt | extracted |
+| finger_balance, at the HBM peak | at most 20 % | 0.12 % | fast_hot | extracted |
+| finger_balance_mismatch, 10 samples | at most 20 % | 1.80 % | tt | extracted |
+| model_agreement, model against the transistors | at most 10 % | 0.28 % | slow_hot | model |
+| model_peak (project), the model's peak rail | at most 5.0 V | 3.46 V | slow_hot | model |
+| window_release (project), last pass of 0.9·vdd | at most 10 us | 6.46 us | fast_hot | extracted |
+| disable_release (project), EN low, 10 ns edge | at most 200 ns | 133 ns | fast_hot | extracted |
+| disable_pull (project), EN driver current, settled | at most 20 nA | 17.3 nA | fast_cold | extracted |
+| entry_pull (project), EN driver current 1 ms after IDDQ entry | at most 20 nA | 17.3 nA | fast_cold | extracted |
+| enable_settle (project), released EN to 0.9·vdd | at most 1,000 us | 534 us | slow_hot | extracted |
+| enable_hold (project), EN after low, high and release | at least 0.9·vdd | 0.9999·vdd | tt | extracted |
+| hbm_powerdown (project), zap 20 ns after a power-down with EN released | at most 5.0 V | 3.47 V | slow_hot | extracted |
+| shunt_rail_1a2 (shunt alone), rail at 1.2 A | at most 3.5 V | 3.45 V | slow_hot | extracted |
+| detector_tau (detector alone), DET to 1 − 1/e of a rail step | 0.66 to 3.0 us | 0.82 us | slow_hot | extracted |
+| driver_threshold (driver alone), V_T | 1.1 to 1.6 V | 1.23 V | fast_hot | extracted |
+| enable_gate_settle (enable gate alone), released EN to 0.9·vdd | at most 1,000 us | 531 us | slow_hot | extracted |
+| clamp_window (whole clamp), shunt on-time after a 10 ns edge | at least 450 ns | 1,264 ns | slow_cold | flat extraction of the whole clamp |
 
-The project's own rows cover the enable pin and the release of the detector, which the specification's rows leave untested. The three planted faults are caught in the same run: a quarter-width shunt fails hbm_typical (7.36 V at tt), a detector resistor cut to a tenth fails hbm_window (343 ns at slow_cold), and one finger's drain via stack left out fails the shunt's LVS. Open items, each with its best figure and reason, are listed in `signoff/pending`.
+The project's own rows cover the enable pin, the release of the detector and the model's own figure, which the specification's rows leave untested. The model's parameters come from block runs on the same extracted cells at each corner, and the peak rail against the zap level from 0.5 to 4 kV is in `doc/sweep.rst`, made by `make sweep` outside CI. At 4 kV the rail passes 5.0 V at tt and the slow corners, in the model and the transistors alike.
+
+Five planted faults are caught in the same run:
+
+| Fault | Planted in | Caught by |
+|---|---|---|
+| fault_quarter_shunt | the shunt at a quarter of its width | hbm_typical, 7.36 V at tt |
+| fault_quarter_shunt_model | the same quarter shunt | model_peak, 6.88 to 7.86 V at every corner |
+| fault_detector_resistor | the detector resistor cut to a tenth, in its layout script and schematic | hbm_window, 366 ns at slow_hot and 368 ns at slow_cold |
+| fault_detector_resistor_tau | the same cut, in the detector's own configuration | detector_tau, 0.08 to 0.19 us at every corner |
+| fault_shunt_layout | one finger's drain via stack left out | the shunt's LVS |
+
+`signoff/pending` holds two finds in the read-only tool notes, and no open row.
 
 Note that ngspice models channel conduction only, with no snapback or breakdown, so every figure describes the shunt as a gate-driven channel.
 
@@ -103,24 +120,30 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 | hbm_powerdown | the zap 20 ns after a power-down with EN released | peak_rail_v, n2_3ns_v |
 | shunt_iv | the shunt alone with its gate on the rail, forced from 17 V through 4 Ohm | on_ohm, rail_1a2_v, leak_na, and its I–V table |
 | driver_threshold | the driver with the shunt as its load, lag rising at 25 mV/us | vt_v |
+| detector_step | the detector alone on a rail step with a 1 ns edge | tau_us |
+| enable_gate | the enable gate alone, DET on the rail, EN held low through 1 kOhm and released | pull_na, settle_us |
+| model | command bench: the block runs below, shunt_iv and hbm, the model's fit and integration | model_peak_v, transistor_peak_v, error_pct, and the model's release and standby |
+| model_rail | a 100 mV, 1 ns ramp onto the unpowered clamp, for the model | rail_pf |
+| model_detector | the detector with its rail at vdd and DET at 0 V, then both ramped together, for the model | detector_kohm and its capacitance |
 
 ## Known limits
 
-- A supply that rises in nanoseconds through a low impedance makes the clamp fire, and the rail bounces for 1.7 to 6.7 us before it settles.
-- ngspice stops with a time step too small at the first point of EN's rising edge in the enable_toggle bench at three crossings of the corner ranges (fast_hot_low, fast_hot_short and slow_hot_long). The 250-device pull-up stack causes it, and it runs at the five corners.
-- After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.91 V. The rail then peaks 5 mV above the plain zap.
+- A supply that rises in nanoseconds through a low impedance makes the clamp fire, and the rail bounces for 1.6 to 6.5 us before it settles.
+- EN edges are hard for the simulator. Every bench runs with KLU and a truncation error tolerance of 1, without which enable_toggle stopped at EN's rising edge at some corners once the cells were extracted. It runs at the five corners and the five crossings of their ranges.
+- After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap.
+- The supply buses are the clamp's pins and carry only the other cells' currents, so the supply should be joined to them at the shunt's end or along their length.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Python 3 with NumPy and the klayout module, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending` the run of `signoff/patch.toml` ends with SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Python 3 with NumPy, SciPy, Matplotlib and the klayout module, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
 
-Draw and extract the shunt, then simulate the 2 kV zap at tt and print the peak rail:
+Draw every cell and the whole clamp, extract the shunt, then simulate the 2 kV zap at tt and print the peak rail:
 
     make all
     make zap
 
-Run the tests, then both sign-off configurations whole:
+Run the tests, then every sign-off configuration whole:
 
     make check
 
-`make sim BENCH=window CORNER=slow_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossings of the corner ranges and writes `doc/crossings.rst`, and `make picture` draws the layout picture.
+`make sim BENCH=window CORNER=slow_cold` runs one bench at one corner. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corner ranges and writes `doc/crossings.rst`, and `make sweep` writes the model's sweep to `doc/sweep.rst`. `make plots` and `make picture` draw the datasheet's curves and layout pictures, and `make results` writes the datasheet's table from the last whole run.
