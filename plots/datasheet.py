@@ -53,16 +53,8 @@ def zap(runs, output):
         axes[1].plot(nanoseconds, gate, label=corner)
         axes[2].plot(nanoseconds, current, label=corner)
 
-    axes[0].set_ylabel("VDD (V)")
-    axes[1].set_ylabel("GATE (V)")
-    axes[2].set_ylabel("shunt current (A)")
-    axes[2].set_xlabel("time (ns)")
     axes[2].set_xlim(0, 800)
-    axes[0].legend()
-    axes[0].set_title("2 kV HBM zap, EN floating")
-    for axis in axes:
-        axis.grid(True, alpha=0.3)
-    save(figure, output)
+    stacked(figure, axes, "2 kV HBM zap, EN floating", ["VDD (V)", "GATE (V)", "shunt current (A)"], "time (ns)", output)
 
 
 def ramp(runs, output):
@@ -73,14 +65,8 @@ def ramp(runs, output):
         axes[0].plot(microseconds, rail, label=corner)
         axes[1].plot(microseconds, [i * 1e9 for i in current], label=corner)
 
-    axes[0].set_ylabel("VDD (V)")
-    axes[1].set_ylabel("shunt current (nA)")
-    axes[1].set_xlabel("time (us)")
-    axes[0].legend()
-    axes[0].set_title("Supply ramp 0 to 3.6 V in 10 us through 100 Ohm")
-    for axis in axes:
-        axis.grid(True, alpha=0.3)
-    save(figure, output)
+    stacked(figure, axes, "Supply ramp 0 to 3.6 V in 10 us through 100 Ohm", ["VDD (V)", "shunt current (nA)"],
+            "time (us)", output)
 
 
 def shunt_iv(runs, output):
@@ -95,6 +81,17 @@ def shunt_iv(runs, output):
     axis.set_title("Shunt alone, gate on the rail")
     axis.legend()
     axis.grid(True, alpha=0.3)
+    save(figure, output)
+
+
+def stacked(figure, axes, title, labels, time_label, output):
+    """Labels, legend and grid of plots stacked on one time axis, then the file."""
+    for axis, label in zip(axes, labels):
+        axis.set_ylabel(label)
+        axis.grid(True, alpha=0.3)
+    axes[-1].set_xlabel(time_label)
+    axes[0].legend()
+    axes[0].set_title(title)
     save(figure, output)
 
 
