@@ -63,6 +63,3 @@ class Drawing:
         self.box(metal, x1, y1, x2, y2)
         self.box(metal + ".pin", x1, y1, x2, y2)
         self.label(metal, name, (x1 + x2) / 2, (y1 + y2) / 2)
-
-    def write(self, path):
-        self.layout.write(path)

@@ -70,7 +70,7 @@ def pins(cell, transformation):
             if len(boxes) > 1:
                 fail(f"{cell.name} label {text.text.string} is on {len(boxes)} pin shapes")
             if boxes:
-                found[text.text.string] = (info.layer, transformation * boxes[0])
+                found[text.text.string] = transformation * boxes[0]
     return found
 
 
@@ -116,7 +116,7 @@ def strap(left, right, bottom, top_edge, length):
 
 straps = {}
 for name in ("patch_shunt", "patch_detector"):
-    band = placed[name]["pins"]["VDD"][1]
+    band = placed[name]["pins"]["VDD"]
     metal = placed[name]["top_metal"]
     straps[name] = strap(metal.left, metal.right, band.bottom, vdd_bus[0] + BUS_OVERLAP, vdd_bus[0] - band.top)
 straps["patch_driver"] = 0.0
@@ -125,23 +125,22 @@ straps["patch_driver"] = 0.0
 # enable gate via farms, above its VDD band and under the VSS bus
 def farm(left, right, bottom, top_edge):
     width, height = right - left, top_edge - bottom
-    stack = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal2",
-                  vn_columns=via_rows(width, 0.19, 0.29, 0.1), vn_rows=via_rows(height, 0.19, 0.29, 0.1),
-                  vt1_columns=via_rows(width, 0.42, 0.42, 0.5), vt1_rows=via_rows(height, 0.42, 0.42, 0.5),
-                  vt2_columns=via_rows(width, 0.9, 1.06, 0.6), vt2_rows=via_rows(height, 0.9, 1.06, 0.6))
+    lower = (via_rows(width, 0.19, 0.29, 0.1), via_rows(height, 0.19, 0.29, 0.1))
+    top1 = (via_rows(width, 0.42, 0.42, 0.5), via_rows(height, 0.42, 0.42, 0.5))
+    top2 = (via_rows(width, 0.9, 1.06, 0.6), via_rows(height, 0.9, 1.06, 0.6))
+    stack = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal2", vn_columns=lower[0], vn_rows=lower[1],
+                  vt1_columns=top1[0], vt1_rows=top1[1], vt2_columns=top2[0], vt2_rows=top2[1])
     place(stack, (left + right) / 2, (bottom + top_edge) / 2)
-    cuts = {
-        "Via2": via_rows(width, 0.19, 0.29, 0.1) * via_rows(height, 0.19, 0.29, 0.1),
-        "TopVia1": via_rows(width, 0.42, 0.42, 0.5) * via_rows(height, 0.42, 0.42, 0.5),
-        "TopVia2": via_rows(width, 0.9, 1.06, 0.6) * via_rows(height, 0.9, 1.06, 0.6),
-    }
-    return sum(kit.via[name] / count for name, count in cuts.items()) + 2 * kit.via["Via3"] / cuts["Via2"]
+
+    # Via2, Via3 and Via4 share one array, so each level has its cut count.
+    cuts = {"Via2": lower, "Via3": lower, "Via4": lower, "TopVia1": top1, "TopVia2": top2}
+    return sum(kit.via[name] / (columns * rows) for name, (columns, rows) in cuts.items())
 
 
 enable = placed["patch_enable"]
 enable_box = enable["box"]
-vdd_band = enable["pins"]["VDD"][1]
-vss_band = enable["pins"]["VSS"][1]
+vdd_band = enable["pins"]["VDD"]
+vss_band = enable["pins"]["VSS"]
 vdd_farm = (vdd_band.top + FARM_GAP, vdd_band.top + FARM_GAP + FARM_HEIGHT)
 vss_farm = (vss_bus[0] + 0.5, vss_bus[0] + 0.5 + BUS - 1.0)
 box("Metal2", vdd_band.left, vdd_band.bottom, vdd_band.right, vdd_farm[1])
@@ -152,8 +151,8 @@ straps["patch_enable"] = vdd_farm_ohm + strap(vdd_band.left, vdd_band.right, vdd
                                               vdd_bus[0] - vdd_farm[1])
 
 # GATE, from the shunt's stub up the channel to the driver's pin
-_, stub = placed["patch_shunt"]["pins"]["GATE"]
-_, gate = placed["patch_driver"]["pins"]["GATE"]
+stub = placed["patch_shunt"]["pins"]["GATE"]
+gate = placed["patch_driver"]["pins"]["GATE"]
 column = stub.right - WIRE / 2
 pad = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
 place(pad, column, stub.center().y)
@@ -171,7 +170,7 @@ det_track = vdd_farm[1] + DET_TRACK_GAP
 for net, column in columns.items():
     ends = []
     for pins_of in (driver_pins, enable_pins):
-        _, end = pins_of[net]
+        end = pins_of[net]
         y = end.center().y
         box("Metal3", min(end.left, column), end.bottom, max(end.right, column), end.top)
         place(via, column, y)
@@ -181,7 +180,7 @@ for net, column in columns.items():
     box("Metal4", column - WIRE / 4, min(ends), column + WIRE / 4, max(ends))
 
 # DET over the enable gate to the detector
-_, detector_det = placed["patch_detector"]["pins"]["DET"]
+detector_det = placed["patch_detector"]["pins"]["DET"]
 detector_column = enable_box.right + CHANNEL / 2
 box("Metal4", columns["DET"] - WIRE / 4, det_track, detector_column + WIRE / 2, det_track + WIRE)
 box("Metal4", detector_column - WIRE / 2, detector_det.bottom, detector_column + WIRE / 2, det_track + WIRE)
@@ -191,7 +190,7 @@ place(det_via, detector_column, detector_det.center().y)
 
 # EN pin on its channel column, below the tracks
 en_column = columns["EN"]
-_, en_low = enable_pins["EN"]
+en_low = enable_pins["EN"]
 pin("Metal4", "EN", en_column - WIRE / 4, en_low.top + 1.0, en_column + WIRE / 4, en_low.top + 5.0)
 
 os.makedirs(GDS_FOLDER, exist_ok=True)
