@@ -4,7 +4,10 @@ CORNER ?= tt
 JOBS ?= 8
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCells write a fixed file in the temporary folder as they load, so runs of KLayout
+# in parallel, such as the builds of the planted faults, take turns.
+PCELL_LOCK ?= /tmp/patch_sg13g2_pcells.lock
+KLAYOUT := flock $(PCELL_LOCK) env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: all gds extract picture plots results sim zap test signoff check crossings sweep clean
 

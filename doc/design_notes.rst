@@ -191,3 +191,8 @@ Whole clamp
 The first top script placed the enable gate's via farms with the via spacing of a small array. The kit's via cell spaces large arrays at 0.29 um, so the farm above the enable gate came out 14 um wider than asked, reached into the channel and shorted DET to VDD (LVS of the whole clamp, signoff run signoff/patch_clamp.toml --only drc,lvs). The same run found TopMetal2 straps wider than 30 um without slits, off-grid bar edges and a lone Metal3 via pad under the least area. The farms now count their cuts at the large-array spacing, the straps are rows of bars at most 20 um wide on the 5 nm grid, and the pad has two by two cuts. The deck then finds no violation and LVS matches.
 
 The schematic of the whole clamp no longer carries estimated wire loads, since LVS refuses them and the drawn wires can now be measured. Magic's flat extraction of the whole clamp holds 39.5 fF of wiring on DET, 350.5 fF on GATE and 41.6 fF on EN. The four cells' own extractions hold 25.5, 348.8 and 37.6 fF of that, so the top's wires add about 14, 2 and 4 fF, against the 20, 150 and 10 fF that were estimated before. The driver_threshold bench now loads DET and GATE with these 14 and 2 fF. The window bench at tt gives 2,831 ns on the flat extraction and 2,818 ns on the four extracted cells without the top's wires (signoff sim, window bench, tt, signoff/patch_clamp.toml and signoff/patch.toml).
+
+Fault builds collided in the kit's PCells
+-----------------------------------------
+
+One whole run failed fault_quarter_shunt because its build stopped in KLayout with ``No such file or directory: '/tmp/via_stack_code_pre.py'`` (CI on a clean clone, signoff run signoff/patch.toml). signoff builds the three circuit faults side by side, and every layout script now places the kit's via stacks. The kit's PCell library writes each preprocessed PCell to a fixed name in the temporary folder and deletes it after loading, so two KLayout runs at once can delete each other's file. Two earlier whole runs had passed. The Makefile now runs every KLayout script under one lock file, so the runs take turns. The drawing itself is unchanged.
