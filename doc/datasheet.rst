@@ -74,7 +74,7 @@ Slow transistors go with the short RC window, the worst case for the zap, and fa
 Results
 -------
 
-Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs, which ended SIGNOFF PASS on all six configurations in 685 s. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row.
+Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs, which ended SIGNOFF PASS on all six configurations in 685 s. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row. Each figure is given in the unit of its row's limit.
 
 .. results table, written by make results (plots/results.py) from the last whole run
 

@@ -3,6 +3,7 @@
 import csv
 import sys
 import tomllib
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
@@ -10,8 +11,69 @@ BEGIN = ".. results table, written by make results (plots/results.py) from the l
 END = ".. end of results table"
 
 
+# units of each quantity, smallest first, each 1,000 of the one before
+LADDERS = [
+    ["ps", "ns", "us", "ms", "s"],
+    ["pA", "nA", "uA", "mA", "A"],
+    ["pW", "nW", "uW", "mW", "W"],
+    ["mV", "V", "kV"],
+    ["mOhm", "Ohm", "kOhm", "MOhm"],
+]
+# A figure below 1 moves down to these and no further, so a leakage reads 0.201 nA, not 201 pA.
+SMALLEST = {"ns", "nA", "nW", "V", "Ohm"}
+PLAIN_UNITS = {"", "%"}
+
+
 class ResultsError(Exception):
     """A configuration, a run or a row is missing or garbled."""
+
+
+def ladder_of(unit):
+    for ladder in LADDERS:
+        if unit in ladder:
+            return ladder
+    if unit in PLAIN_UNITS:
+        return [unit]
+    raise ResultsError(f"unknown unit {unit!r}")
+
+
+def reading_unit(value, unit):
+    """The unit in which a figure reads, from 1 up to 1,000, or below 1 at the smallest."""
+    ladder = ladder_of(unit)
+    step = ladder.index(unit)
+    value = exact(value)
+    while abs(value) >= 1000 and step + 1 < len(ladder):
+        value, step = value / 1000, step + 1
+    while 0 < abs(value) < 1 and ladder[step] not in SMALLEST and step > 0:
+        value, step = value * 1000, step - 1
+    return ladder[step]
+
+
+def exact(value):
+    """A figure as the decimal that it was printed as, so that 0.0002005 rounds up as written."""
+    number = Decimal(str(value))
+    if not number.is_finite():
+        raise ResultsError(f"figure {value} is not a number")
+    return number
+
+
+def convert(value, unit, into):
+    ladder = ladder_of(unit)
+    if into not in ladder:
+        raise ResultsError(f"cannot give {unit} in {into}")
+    return exact(value).scaleb(3 * (ladder.index(unit) - ladder.index(into)))
+
+
+def significant(value):
+    """A figure to three significant digits, in plain decimals with thousands separated."""
+    number = exact(value)
+    if number == 0:
+        return "0"
+    third_digit = Decimal(1).scaleb(number.adjusted() - 2)
+    text = f"{number.quantize(third_digit, rounding=ROUND_HALF_UP):,f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return text
 
 
 def rows_of(configuration):
@@ -23,13 +85,23 @@ def rows_of(configuration):
     return rows + data.get("spec", [])
 
 
-def limit_text(row):
+def limit_text(row, unit):
+    """The row's limit in the unit of its figures."""
     parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    for words, key in (("at least", "min"), ("at most", "max")):
+        if key in row:
+            limit = convert(row[key], row.get("unit", ""), unit)
+            parts.append(f"{words} {significant(limit)}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def row_unit(row, figures):
+    """The unit in which the row's largest figure reads, so that none of its figures reaches 1,000."""
+    unit = row.get("unit", "")
+    if not figures:
+        ladder_of(unit)
+        return unit
+    return reading_unit(max(figures, key=abs), unit)
 
 
 def worse(row, first, second):
@@ -88,18 +160,26 @@ def table(configurations, runs):
             if name != "patch":
                 label += f" ({name})"
             figures = values.get(row["name"], {})
-            cells, netlists = [], []
+            worst_of, netlists = {}, []
             for corner in CORNERS:
                 results = figures.get(corner)
                 if not results:
-                    cells.append("")
                     continue
                 worst = results[0][0]
                 for value, _ in results[1:]:
                     worst = worse(row, worst, value)
-                cells.append(f"{worst:.4g}")
+                worst_of[corner] = worst
                 netlists += [netlist for _, netlist in results]
-            lines += [f"   * - {label}", f"     - {limit_text(row)}"]
+
+            # one unit for the row's figures and its limit
+            unit = row_unit(row, list(worst_of.values()))
+            cells = []
+            for corner in CORNERS:
+                if corner in worst_of:
+                    cells.append(significant(convert(worst_of[corner], row.get("unit", ""), unit)))
+                else:
+                    cells.append("")
+            lines += [f"   * - {label}", f"     - {limit_text(row, unit)}"]
             lines += [f"     - {cell}" for cell in cells]
             lines += [f"     - {source(row, netlists, drawn) if netlists else 'no figure'}"]
     return lines

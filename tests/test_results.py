@@ -2,7 +2,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from plots.results import ResultsError, read_values, table, worse
+from plots.results import ResultsError, read_values, significant, table, worse
 
 
 class WorstFigure(unittest.TestCase):
@@ -68,6 +68,42 @@ class Values(unittest.TestCase):
         whole = self.write("signoff/whole.toml", text + '[[cell]]\nname = "two"\nlayout = "two.gds"\n')
         self.assertEqual(table([half], self.folder / "runs")[-1], "     - configured")
         self.assertEqual(table([whole], self.folder / "runs")[-1], "     - extracted")
+
+
+class Units(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def row_of(self, limit, unit, figure):
+        configuration = self.folder / "signoff" / "demo.toml"
+        configuration.parent.mkdir(parents=True, exist_ok=True)
+        configuration.write_text(f'[[spec]]\nname = "row"\nfigure = "bench.row"\n{limit}\nunit = "{unit}"\n')
+        values = self.folder / "runs" / "demo" / "spec" / "values.csv"
+        values.parent.mkdir(parents=True, exist_ok=True)
+        values.write_text(f"row,where,value,unit,netlist\nrow,tt,{figure},{unit},extracted\n")
+        lines = table([configuration], self.folder / "runs")
+        start = lines.index("   * - row (demo)")
+        return lines[start + 1], lines[start + 2]
+
+    def test_current_below_a_microampere_reads_in_nanoamperes(self):
+        self.assertEqual(self.row_of("max = 1", "uA", "0.0002005"), ("     - at most 1,000 nA", "     - 0.201"))
+
+    def test_time_from_a_thousand_nanoseconds_reads_in_microseconds(self):
+        self.assertEqual(self.row_of("min = 450", "ns", "2818"), ("     - at least 0.45 us", "     - 2.82"))
+
+    def test_figure_that_reads_stays_in_its_unit(self):
+        self.assertEqual(self.row_of("max = 1000", "nA", "19.85"), ("     - at most 1,000 nA", "     - 19.9"))
+
+    def test_row_without_unit_keeps_three_digits(self):
+        self.assertEqual(self.row_of("min = 0.9", "", "0.98765"), ("     - at least 0.9", "     - 0.988"))
+
+    def test_garbled_unit_fails(self):
+        with self.assertRaises(ResultsError):
+            self.row_of("max = 1", "microamps", "0.0002005")
+
+    def test_figure_that_is_no_number_fails(self):
+        with self.assertRaises(ResultsError):
+            significant(float("nan"))
 
 
 if __name__ == "__main__":
