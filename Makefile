@@ -52,9 +52,12 @@ results:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
-# 2 kV zap at tt
+# 2 kV zap at tt, against the limit of its row
+ZAP_V := 2000
+
 zap:
-	@signoff sim $(CONFIG) hbm --corner tt --samples 0 --out build/sim/zap | grep -o 'peak_rail_v=[^,]*'
+	@signoff sim $(CONFIG) hbm --corner tt --samples 0 --at zap_v=$(ZAP_V) --out build/sim/zap \
+	  | python3 -m plots.zap signoff/patch.limits.toml hbm_typical
 
 test:
 	python3 -m unittest discover -s tests -t . -v

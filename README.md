@@ -137,7 +137,7 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Python 3 with NumPy, SciPy, Matplotlib and the klayout module, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off.
 
-Draw every cell and the whole clamp, extract the shunt, then simulate the 2 kV zap at tt and print the peak rail:
+Draw every cell and the whole clamp, extract the shunt, then simulate the 2 kV zap at tt and print its peak rail against the limit in one sentence:
 
     make all
     make zap
