@@ -182,3 +182,63 @@ The enable gate that P2 brought departs from the plan, so it was reviewed by one
      - Minor
      - signoff/patch.toml sets KLU for every bench.
      - The CI log, which prints the time of the whole run.
+
+Third revision
+--------------
+
+The plan's third revision (the powered and negative zaps, the pulse ratings and the integration view) was reviewed in the same way by one reader who had no part in it, against the specification, the plan, the signed-off clamp and the sign-off command's own rules. The disable bench was run once at tt, and the rest was worked by reading. R20 was then checked on the powered-zap runs that had found the case. The findings are R19 to R26. The case that led to the revision goes beyond the specification and is entered as E1. R23 and R24 stay open until the LEF script's test and the datasheet's ratings section are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The specification's 2 kV source switched onto the drawn clamp while a supply held it at vdd through 100 Ohm peaked at 5.44 V (fast_hot) to 5.79 V (slow_cold), over the 5.0 V that holds on the unpowered rail. INV1's DET-gated pull-down is fully on on a powered rail, so INV1 trips only well above V_T.
+     - Serious
+     - A hold that keeps the fired shunt on, with a fast set, a release that brings DET and N2 to the rail, and a reset by EN (R19 to R21).
+     - Project row hbm_powered at every corner, from the hbm_powered bench, which switches the 2 kV source onto a rail held at vdd through 100 Ohm and runs a 20 us tail.
+   * - R19
+     - On the 10 ns power-up through 100 Ohm the shunt holds the rail near 0.85 V, so DET charges no higher. A hold that ends on a timer leaves a lag of at least 2.15 V when the supply restores the rail, above the largest V_T of 1.46 V, so the shunt fires again for ever. On the powered zap such a timer would have to end between 0.45 and about 0.82 us at every corner, while the RC spreads 2.4 to 1.
+     - Serious
+     - The hold ends by bringing DET and N2 to the rail, as an internal disable through S_EN and the N2 device. The disable bench shows that this releases a fired shunt in one step.
+     - Rows hbm_window and window_release, and project row hbm_powered_release.
+   * - R20
+     - On a powered rail the chain cannot fire before the rail reaches vdd + V_T, 4.83 V at fast_hot and 4.98 V at fast_cold, while the zap lifts the rail by more than a volt in the first fraction of a nanosecond. Five nanoseconds into the zap the rail stood at 4.92 V at tt and 5.09 V at fast_hot with only C_gc acting, and the first 60 ns peaked at 5.00 V (slow_cold) to 5.12 V (fast_hot).
+     - Serious
+     - A set path fast enough for the first nanoseconds and referenced to the settled rail, which leaves the 400 mV step and the carrier ripple unfired.
+     - Project row hbm_powered at every corner, and row step_recovery. No row holds the carrier ripple.
+   * - R21
+     - With EN low a 10 ns edge still fires the shunt fully, 23.7 mA through 100 Ohm at tt, so a hold set from GATE or N2 is set too and keeps the shunt on past the 200 ns of disable_release. After a power-down EN lags the rail by up to 0.93 V just when the hold must set.
+     - Serious
+     - EN resets the hold itself, sized so that the lag after a power-down cannot defeat the set.
+     - Project rows disable_release and hbm_powerdown at every corner.
+   * - R22
+     - Between bursts the rail returns within 1 % of vdd and the shunt drops below 1 uA, so a release figure taken at any crossing passes, and so do rail maxima counted over 2 us.
+     - Serious
+     - The hbm_powered bench runs a 20 us tail after the zap, prints its release only where the rail stays within 1 % of vdd and the shunt below 1 uA over the last 5 us, and counts maxima to the end of the run, as the window bench does. ngspice has no parasitic thyristor, so the bench is no latch-up test.
+     - Project rows hbm_powered_release and hbm_powered_stability.
+   * - R23
+     - signoff's lef check judges the size, the site and rails, each pin on its own net's metal and the obstructions, but not where a pin lies. A LEF with its supply pins at the far end of the 355 um buses passes as well, and a supply joined there adds about 0.28 Ohm a bus, 0.66 V at 1.2 A, that no row sees. The top script labels the whole bus.
+     - Serious
+     - The top script draws the VDD and VSS pin boxes over the shunt only, the LEF takes them, and the datasheet states the cost of a far-end join as a calculated figure.
+     - Open. The LEF script's test, which fails unless every VDD and VSS pin lies within the shunt's extent and EN's pin is open from above, is not yet built.
+   * - R24
+     - The ratings are simulated clamp levels. The models have no breakdown, snapback or self-heating, the kit's junction model is linear above 2 mA a device while a −2 kV zap puts up to 30 mA into each finger, and EN is never zapped.
+     - Minor
+     - The datasheet calls the ratings simulated clamp levels under the 5.0 V criterion for the VDD-to-VSS pair, and says that EN bonded to a test pad needs that pad's own protection.
+     - Open. The datasheet's ratings section is not yet written.
+   * - R25
+     - The hbm post step cannot serve the negative zap. Its finger spread raises an error when every finger current is negative, and the deck's largest rail is about 0 V.
+     - Minor
+     - hbm_negative is a bench entry of its own that prints min_rail_v.
+     - Project row hbm_negative, the rail's minimum at −2 kV from the hbm_negative bench.
+   * - R26
+     - With the set path mended the peak may hold without the hold while stability and release fail, so fault_powered_hold may fail another row than the one declared.
+     - Minor
+     - The fault is declared against each row that a scratch copy shows it to fail, one entry each.
+     - The planted fault fault_powered_hold and its entries.
