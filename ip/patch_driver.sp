@@ -9,12 +9,25 @@
 XP1D X1 X1 VDD VDD sg13_hv_pmos w=5u l=0.45u
 XP1 N1 DET X1 X1 sg13_hv_pmos w=5u l=0.45u
 
+* INV1 hold
+* Once N2 is low this device shorts the diode above, so N1 stays at the rail while DET is low,
+* even when the fired shunt holds the rail near 0.9 V, below the two thresholds. This is what
+* holds the shunt on after a fast power-up and on a powered rail. 1 um sets N1 within tens of
+* nanoseconds at 0.9 V and keeps its own subthreshold current small on a supply ramp, where
+* N2 trails the rail by about 0.3 V.
+XP1H X1 N2 VDD VDD sg13_hv_pmos w=1u l=0.45u
+
 * INV1 pull-down
-* N1 has no other discharge path, and this device conducts only once DET passes an NMOS
-* threshold. N1 therefore stays high while the shunt holds the rail and DET below about 1 V,
-* which keeps the shunt on through the tail of a zap. 10 um long holds it past 1 us at
-* slow_hot, where the detector is shortest.
-XN1 N1 DET VSS VSS sg13_hv_nmos w=0.3u l=10u
+* It conducts once DET passes an NMOS threshold, which ends the hold. DET then stands at
+* 0.6 to 0.7 of a rail held near 0.9 V, so the hold lasts about one detector RC after the
+* zap current has gone. 1/2 um takes N1 down within a few hundred nanoseconds at that level.
+XN1 N1 DET VSS VSS sg13_hv_nmos w=1u l=2u
+
+* N1 leak
+* On a supply ramp below 1 V the INV1 devices leak into N1 while DET and N2 trail the rail,
+* and INV2 with the hold above would close a loop that fired the shunt at fast_hot. This
+* long device drains that leakage and costs the hold under a microampere.
+XN1W N1 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u
 
 * INV2
 * weak PMOS, so that the MIM below wins during the zap edge
@@ -24,8 +37,7 @@ XN2 N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 * INV2 resistor pull-up
 * Below a PMOS threshold the PMOS above leaves N2 far under VDD on a supply ramp, and INV3
 * then lifts GATE. A resistor has no threshold. About 240 kOhm with the MIM below makes
-* 0.7 us, far slower than a zap edge and slow enough that the shunt does not let go while
-* a zap still drives the rail.
+* 0.7 us, far slower than a zap edge.
 * It is drawn as six 12.77 um stripes with five bends, which the kit's model counts as 80.0 um,
 * the length of the single 80 um stripe that it replaces. LVS compares the stripes and bends,
 * so the schematic gives them too.
@@ -49,12 +61,51 @@ XP3 GATE N2 VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20
 XN3 GATE N2 VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * Miller capacitor
-* 5.4 pF couples GATE to about half of a fast rail edge. In the tail of a zap a rebound of
-* the rail lifts GATE through it, so the shunt takes the current before the chain retriggers.
+* 5.4 pF couples GATE to about three quarters of a fast rail edge. In the tail of a zap a
+* rebound of the rail lifts GATE through it, so the shunt takes the current before the chain
+* retriggers. After the hold it sets the slope at which the rail recovers, about 10 V/us,
+* slow enough for DET to follow it.
 XCGC VDD GATE cap_cmim w=60u l=60u
 
 * gate pull-down
 * about 14 kOhm of rppd holds GATE at 0 V when INV3 is off
 XRPD GATE VSS VSS rppd w=0.5u l=27u
+
+* kick
+* On a powered rail N2 sits at the rail, so INV3 sees only the rise of the rail, and a 2 kV
+* zap lifts a rail of a few picofarads by more than a volt within half a nanosecond. The kick
+* answers the slope rather than the level. 0.4 pF of MIM and 8 kOhm of rppd make a 4 ns
+* differentiator, which turns its NMOS on at about 0.15 V/ns: a zap or a 10 ns power-up,
+* but not a 400 mV step with 10 ns edges (0.04 V/ns) or a carrier ripple of some hundred
+* millivolts at 13.56 MHz (0.03 V/ns).
+XCK VDD KICK cap_cmim w=16.4u l=16.4u
+XRK KICK VSS VSS rppd w=0.5u l=16u
+
+* boost
+* The kick NMOS pulls the boost gate down, and a PMOS as wide as INV3's drives GATE from the
+* rail with the full rail as its gate drive. The boost node carries only that PMOS gate, so
+* 60 um takes it down within a few hundred picoseconds. About 55 kOhm of rhigh restores it in
+* some tens of nanoseconds, after the hold has taken over.
+XNK BOOST KICK VSS VSS sg13_hv_nmos w=60u l=0.45u
+XRB VDD BOOST VSS rhigh w=0.5u l=20u
+XPB GATE BOOST VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20
+
+* detector reset
+* A zap on a powered rail finds DET at the rail. While the shunt carries the zap, GATE stands
+* above two NMOS thresholds, and the follower and the reset device below hold DET at 0 V, so
+* the hold's timer starts only when the zap current has gone and the rail has fallen to about
+* 1 V. The reset sits in series with an EN-gated device, so EN low leaves DET to the enable
+* gate's switch and cannot be fought by the reset. After a power-down EN lags the rail by
+* under 1 V, which still turns that device on.
+XNF VDD GATE SENSE VSS sg13_hv_nmos w=2u l=0.45u
+XRF SENSE VSS VSS rhigh w=0.5u l=12.77u b=5
+XNR DET SENSE ENABLED VSS sg13_hv_nmos w=10u l=0.45u
+XNE ENABLED EN VSS VSS sg13_hv_nmos w=10u l=0.45u
+
+* detector follow
+* Once the hold ends, N1 is low and this device ties DET to the rail, so the rail's recovery
+* after the hold opens no lag and the shunt lets go once. In standby it only parallels the
+* detector resistor. 2 um keeps DET within about 0.2 V of a 400 mV step with 10 ns edges.
+XPF DET N1 VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 .ends patch_driver
