@@ -1,10 +1,10 @@
 """Finger balance and hand-over ringing of the HBM zap, from the hbm bench's waveforms."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
+from measure import post
 from measure.waveform import WaveformError, read_table
 
 RING_PROMINENCE_V = 0.05
@@ -85,12 +85,18 @@ def finger_files(folder):
     return [numbered[number] for number in sorted(numbered)]
 
 
+def read_rail(path):
+    """Time, rail voltage and source current from a zap's table of the rail and the source current."""
+    names, (time, *columns) = read_table(path)
+    if len(columns) != 2:
+        raise WaveformError(f"{path} holds {names[1:]}, not the rail voltage and the source current")
+    rail, source_current = columns
+    return time, rail, source_current
+
+
 def figures(folder):
     """ring_count and finger_spread_pct of one hbm run."""
-    names, (time, *rail_columns) = read_table(Path(folder) / "hbm_rail.txt")
-    if len(rail_columns) != 2:
-        raise WaveformError(f"hbm_rail.txt holds {names[1:]}, not the rail voltage and the source current")
-    rail, source_current = rail_columns
+    time, rail, source_current = read_rail(Path(folder) / "hbm_rail.txt")
 
     fingers = []
     for path in finger_files(folder):
@@ -103,18 +109,7 @@ def figures(folder):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("usage: python3 -m measure.hbm RUN_FOLDER (or set SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        results = figures(folder)
-    except WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"ring_count = {results['ring_count']}")
-    print(f"finger_spread_pct = {results['finger_spread_pct']:.4g}")
-    return 0
+    return post.main(arguments, figures, "measure.hbm")
 
 
 if __name__ == "__main__":
