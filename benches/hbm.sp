@@ -1,15 +1,8 @@
 PATCH 2 kV HBM zap onto the unpowered rail
 .include ../ip/patch_clamp.sp
 .include hbm_source.inc
-
-* clamp, EN floating
-XDUT VDD 0 EN patch_clamp
-XWEN EN 0 cparasitic c=50f
-
-* HBM source
+.include hbm_zap.inc
 .param zap_v=2000
-XHBM PROBE 0 hbm_source charge_v={zap_v}
-VHBM PROBE VDD 0
 
 * same source into a short
 XSHORT SHORT_PROBE 0 hbm_source charge_v={zap_v}
