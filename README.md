@@ -101,7 +101,7 @@ Five planted faults are caught in the same run:
 | fault_detector_resistor_tau | the same cut, in the detector's own configuration | detector_tau, 0.08 to 0.19 us at every corner |
 | fault_shunt_layout | one finger's drain via stack left out | the shunt's LVS |
 
-`signoff/pending` holds two finds in the read-only tool notes, and no open row.
+`signoff/pending` holds two finds in the read-only tool notes and two open rows, hbm_powered and hbm_powered_stability, which wait for a driver that holds a powered rail. In runs of the hbm_powered bench alone at the five corners, outside the CI run above, the present clamp peaks at 5.44 V (fast_hot) to 5.77 V (slow_cold) and rings until the shunt lets go about 0.6 us into the zap. It releases 1.24 to 1.27 us after the zap at every corner, so hbm_powered_release is met. The same runs of hbm_negative give a lowest rail of −3.78 V (fast_cold) to −3.96 V (slow_hot) against −5.0 V.
 
 Note that ngspice models channel conduction only, with no snapback or breakdown, so every figure describes the shunt as a gate-driven channel.
 
@@ -118,6 +118,8 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 | enable_settle | EN low through 1 kOhm on a powered rail, then released | pull_na, settle_us |
 | enable_toggle | EN high, low and high through 1 kOhm with 10 ns edges, then released | entry_pull_na, en_held |
 | hbm_powerdown | the zap 20 ns after a power-down with EN released | peak_rail_v, n2_3ns_v |
+| hbm_powered | the zap switched onto a rail held at vdd through 100 Ohm, 20 us after a 20 us ramp, with a 20 us tail | peak_rail_v, ring_count, release_us, and GATE, N1, N2 and DET 5 ns into the zap |
+| hbm_negative | the hbm zap at −2 kV onto the unpowered rail, 2 us | min_rail_v |
 | shunt_iv | the shunt alone with its gate on the rail, forced from 17 V through 4 Ohm | on_ohm, rail_1a2_v, leak_na, and its I–V table |
 | driver_threshold | the driver with the shunt as its load, lag rising at 25 mV/us | vt_v |
 | detector_step | the detector alone on a rail step with a 1 ns edge | tau_us |
