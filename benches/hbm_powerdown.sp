@@ -44,7 +44,7 @@ VHBM ZAP VDD 0
 .csparam zap={zap} stop={stop}
 
 .control
-save v(vdd) v(en) v(xdut.det) v(xdut.gate) v(xdut.xdriver.n2) i(vhbm)
+save v(vdd) v(en) v(xdut.det) v(xdut.gate) v(xdut.xdriver.n1) v(xdut.xdriver.n2) i(vhbm)
 let finger = 1
 while finger <= 40
   save @n.xdut.xshunt.xf{$&finger}.nsg13_hv_nmos[ids]
@@ -73,8 +73,11 @@ meas tran en_lag_peak_v max en_lag from=$&zap to=$&stop
 
 * driver 3 ns into the zap
 * EN still lags the rail here, so the driver's EN device conducts while N2 must stay low
-* for INV3 to hold GATE up.
+* for INV3 to hold GATE up. The hold is set where N1 is high and DET is low, which the EN-gated
+* detector reset must still reach with EN behind the rail.
 let early = zap + 3n
+meas tran n1_3ns_v find v(xdut.xdriver.n1) at=$&early
+meas tran det_3ns_v find v(xdut.det) at=$&early
 meas tran n2_3ns_v find v(xdut.xdriver.n2) at=$&early
 meas tran gate_3ns_v find v(xdut.gate) at=$&early
 meas tran en_lag_3ns_v find en_lag at=$&early
