@@ -203,8 +203,8 @@ A zap on a powered rail
 The specification's 2 kV source switched onto the drawn clamp while a supply held it at vdd through 100 Ohm peaked at 5.44 V at fast_hot to 5.77 V at slow_cold, and rang with about 14 ns between rail maxima until the shunt let go near 0.6 us (hbm_powered bench, all five corners). The reading behind the third revision of the plan held on our own runs. INV1's pull-down is gated by DET, which starts at the rail, so it holds N1 low, and only the Miller capacitor and INV3's PMOS, whose gate the INV2 MIM holds at the settled rail, lift GATE. Half a nanosecond into the zap the rail has risen by 1.3 V at fast_hot, with only 0.1 A flowing, and GATE stands at 0.92 V. Five attempts were made on the schematic, each judged on a scratch copy of the powered zap that starts from a settled operating point (25 s a run), and on the window, ramp and disable benches at the corners named.
 
 1. A differentiator from the rail (0.4 pF and 8 kOhm) drove a 40 um NMOS on N2 and a 10 um NMOS on DET, and a 2 um PMOS gated by N1 tied DET to the rail. The differentiator reached only 1.08 V at tt, so the NMOS on N2 barely moved the 3 pF of the INV2 MIM, while the PMOS on DET carried DET up with the rail. The rail reached 19.9 V at tt.
-2. A 30 um PMOS gated by DET with an NMOS follower fed N1 once the lag passed one PMOS threshold, an NMOS on DET gated from GATE through a diode held DET low while the zap current flowed, and the DET follower grew to 4 um. The hold now set and let go once, but the peak came within the first nanosecond, 4.98 V at fast_hot, because the lag is only about 1 V and a PMOS gated by it gives some microamperes a micrometre. The diode in the reset's source left DET at 0.5 to 0.6 V, so the hold lasted over 3 us. A 7.9 pF Miller capacitor gave 5.00 V and a 400 um INV3 PMOS 4.95 V at fast_hot, neither enough.
-3. The differentiator instead pulls down the gate of a second 200 um PMOS from VDD to GATE, whose gate node carries nothing else, so the rail's full height drives it within some hundred picoseconds. A follower from GATE now sets the reset's threshold at two NMOS thresholds without a floor on DET. The peak fell to 4.80 V at fast_hot and 4.45 V at slow_cold, but the window bench let go after 330 to 560 ns. A 10 ns power-up through 100 Ohm rises at only 0.3 V/ns, the Miller capacitor catches the rail at 1.0 V, and neither the differentiator (0.49 V at slow_cold) nor INV1's two thresholds set the hold.
+2. A 30 um PMOS gated by DET with an NMOS follower fed N1 once the lag passed one PMOS threshold, and an NMOS on DET, gated from GATE through a diode, held DET low while the zap current flowed. The hold now set and let go once, and the rail peaked at 4.75 V at tt and 4.95 V at fast_hot, but the diode in the reset's source left DET at 0.5 to 0.6 V, so the hold lasted over 3 us. A follower from GATE in place of the diode sets the reset's threshold at two NMOS thresholds with no floor on DET, and the hold then let go after 2 to 3 us. The peak still came within the first nanosecond, 4.98 V at fast_hot, because the lag is only about 1 V and a PMOS gated by it gives some microamperes a micrometre. A 7.9 pF Miller capacitor gave 5.00 V and a 400 um INV3 PMOS 4.95 V at fast_hot, neither enough.
+3. The differentiator instead pulls down the gate of a second 200 um PMOS from VDD to GATE, whose gate node carries nothing else, so the rail's full height drives it within some hundred picoseconds. The lag-driven PMOS and its follower were removed. The peak fell to 4.80 V at fast_hot and 4.45 V at slow_cold, but the window bench let go after 330 to 560 ns. A 10 ns power-up through 100 Ohm rises at only 0.3 V/ns, the Miller capacitor catches the rail at 1.0 V, and neither the differentiator (0.49 V at slow_cold) nor INV1's two thresholds set the hold.
 4. A 5 um PMOS gated by N2 shorted INV1's diode, so a low N2 sets N1 at any rail. The window grew to 1.3 to 2.8 us with a single release, but the ramp bench drew 3.5 mA at fast_hot. Below 0.8 V on the ramp N2 trails the rail by 0.3 V and DET by 0.4 V, and the subthreshold currents of the new PMOS, INV1's input PMOS and a 40 um INV2 NMOS closed a loop that pulled N2 down.
 5. The N2-gated PMOS is now 1 um, INV2's NMOS is back at 10 um, and a 0.3/10 um NMOS gated by VDD drains N1's leakage. The ramp bench gives 0.018 uA at fast_hot again, and every row held at the five corners on the schematic.
 
