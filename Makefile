@@ -78,7 +78,7 @@ check: test signoff
 # crossings that the corners skip, once and outside CI
 # The doc is written whatever the verdict, so that a miss is recorded, and the target then
 # fails with signoff's own status.
-CROSSINGS_BENCHES := window disable enable_settle enable_toggle driver_threshold shunt_iv hbm ramp
+CROSSINGS_BENCHES := window disable enable_settle enable_toggle driver_threshold shunt_iv hbm ramp hbm_powered hbm_negative ripple
 CROSSINGS_CORNERS := fast_hot_low,slow_cold_long,slow_hot_long,fast_cold_short,fast_hot_short
 CROSSINGS_JOBS ?= 2
 
