@@ -35,7 +35,12 @@ def read_table(path, scale="time"):
                 raise WaveformError(f"{path}, line {number}: {field!r} is not finite")
             column.append(value)
 
+    # ngspice can write one time point twice where it cuts its step, and the later sample stands.
     swept = columns[0]
-    if any(later <= earlier for earlier, later in zip(swept, swept[1:])):
+    if any(later < earlier for earlier, later in zip(swept, swept[1:])):
         raise WaveformError(f"{path}: {names[0]} does not increase")
+    kept = [index for index in range(len(swept)) if index + 1 == len(swept) or swept[index + 1] != swept[index]]
+    columns = [[column[index] for index in kept] for column in columns]
+    if len(kept) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
     return names, columns

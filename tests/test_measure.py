@@ -174,6 +174,14 @@ class Table(unittest.TestCase):
             with self.assertRaises(WaveformError):
                 read_table(path)
 
+    def test_repeated_time_keeps_later_sample(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table.txt"
+            write_table(path, ["time", "v(a)"], [[0.0, 1e-9, 1e-9, 2e-9], [0.0, 0.5, 0.7, 1.0]])
+            _, columns = read_table(path)
+        self.assertEqual(columns[0], [0.0, 1e-9, 2e-9])
+        self.assertEqual(columns[1], [0.0, 0.7, 1.0])
+
     def test_sweep_scale_when_asked(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "table.txt"
