@@ -30,14 +30,15 @@ XN1 N1 DET VSS VSS sg13_hv_nmos w=1u l=2u
 XN1W N1 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u
 
 * INV2
-* weak PMOS, so that the MIM below wins during the zap edge
-XP2 N2 N1 VDD VDD sg13_hv_pmos w=1u l=0.45u
 XN2 N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * INV2 resistor pull-up
-* Below a PMOS threshold the PMOS above leaves N2 far under VDD on a supply ramp, and INV3
-* then lifts GATE. A resistor has no threshold. About 240 kOhm with the MIM below makes
-* 0.7 us, far slower than a zap edge.
+* INV2 has no PMOS. A resistor has no threshold, so N2 follows a supply ramp even below a PMOS
+* threshold, where INV3 would otherwise lift GATE. About 240 kOhm with the MIM below makes
+* 0.7 us, so N2 also holds the settled rail through a zap on a powered rail, and INV3's PMOS
+* turns on once the rail rises a PMOS threshold above it, whatever the zap's slope. A PMOS
+* here would tie N2 to the rail within nanoseconds, and a 200 V zap then lifted the rail to
+* 10 V with nothing firing.
 * It is drawn as six 12.77 um stripes with five bends, which the kit's model counts as 80.0 um,
 * the length of the single 80 um stripe that it replaces. LVS compares the stripes and bends,
 * so the schematic gives them too.
@@ -63,8 +64,7 @@ XN3 GATE N2 VSS VSS sg13_hv_nmos w=2u l=0.45u
 * Miller capacitor
 * 5.4 pF couples GATE to about three quarters of a fast rail edge. In the tail of a zap a
 * rebound of the rail lifts GATE through it, so the shunt takes the current before the chain
-* retriggers. After the hold it sets the slope at which the rail recovers, about 10 V/us,
-* slow enough for DET to follow it.
+* retriggers.
 XCGC VDD GATE cap_cmim w=60u l=60u
 
 * gate pull-down
@@ -103,9 +103,12 @@ XNR DET SENSE ENABLED VSS sg13_hv_nmos w=10u l=0.45u
 XNE ENABLED EN VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * detector follow
-* Once the hold ends, N1 is low and this device ties DET to the rail, so the rail's recovery
-* after the hold opens no lag and the shunt lets go once. In standby it only parallels the
-* detector resistor. 2 um keeps DET within about 0.2 V of a 400 mV step with 10 ns edges.
-XPF DET N1 VDD VDD sg13_hv_pmos w=2u l=0.45u
+* While N1 is low and N2 has not yet returned to the rail, at the end of a hold, these two
+* devices tie DET to the rail, so the rail's recovery opens no lag and the shunt lets go once.
+* They are off in standby, where N2 sits at the rail, so DET keeps its RC and INV1 its lag
+* threshold. 2 um keeps DET within 0.2 V of the rail through a recovery that INV2's resistor
+* paces at under 1 V/us.
+XPF DET N1 FOLLOW VDD sg13_hv_pmos w=2u l=0.45u
+XPF2 FOLLOW N2 VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 .ends patch_driver
