@@ -56,13 +56,12 @@ else
   echo "the rail is below 0.9*vdd in the last 5 us of the run, so the clamp has not released"
 end
 
-* lag threshold
-* The loop lets the rail pass 0.9*vdd only once the lag has fallen to the chain's threshold,
-* so the lag at the end of the hold is the threshold that the driver_threshold bench measures.
-* Before that the shunt holds the rail near 1 V and the lag says nothing about it.
+* lag at the release
+* The driver ties DET to the rail as its hold ends, so the lag as the rail passes 0.9*vdd
+* stays far below INV1's threshold, and the shunt does not fire again.
 if released > 0
   let lag = v(vdd) - v(xdut.det)
-  meas tran vt_v find lag at=$&hold
+  meas tran release_lag_v find lag at=$&hold
 end
 .endc
 .end
