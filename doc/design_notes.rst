@@ -208,4 +208,8 @@ The specification's 2 kV source switched onto the drawn clamp while a supply hel
 4. A 5 um PMOS gated by N2 shorted INV1's diode, so a low N2 sets N1 at any rail. The window grew to 1.3 to 2.8 us with a single release, but the ramp bench drew 3.5 mA at fast_hot. Below 0.8 V on the ramp N2 trails the rail by 0.3 V and DET by 0.4 V, and the subthreshold currents of the new PMOS, INV1's input PMOS and a 40 um INV2 NMOS closed a loop that pulled N2 down.
 5. The N2-gated PMOS is now 1 um, INV2's NMOS is back at 10 um, and a 0.3/10 um NMOS gated by VDD drains N1's leakage. The ramp bench gives 0.018 uA at fast_hot again, and every row held at the five corners on the schematic.
 
-The driver of the fifth attempt is the present one. A 2 kV zap on the powered rail peaks at 4.45 to 4.80 V within the first nanosecond, slow_cold best and fast_hot worst, with no rail maxima after the current peak, and lets go once, 1.02 to 2.31 us after the zap (hbm_powered bench on the schematic, all five corners). The kick stays below 0.14 V on a 400 mV step with 10 ns edges and below 0.1 V on a 300 mV ripple at 13.56 MHz, which draws 0.2 uA of shunt current at fast_hot (ripple bench). With the detector resistor cut to a tenth the window still falls to 386 ns at slow_cold and 388 ns at slow_hot, so fault_detector_resistor is still caught there (window bench on a scratch copy, schematic).
+A review of the fifth attempt's schematic against R19 to R21 found that smaller zaps on a powered rail went unclamped. In idle N1 is low, so the detector follow tied DET to the rail within nanoseconds, INV1's lag could no longer fire, and INV2's PMOS tied N2 to the rail as well. Only the kick could fire, and a 200 V zap rises too slowly for it. The rail reached 10.27 V at tt, 9.51 V at slow_cold and 9.92 V at fast_hot at 200 V, and over 12 V at 500 V and 1 kV at tt, while the 2 kV zap held (scratch copy of the powered zap at each level, schematic). The driver before the change reached 5.27 V at 200 V at tt.
+
+6. INV2 lost its PMOS, so N2 follows the rail only through its 240 kOhm resistor and holds the settled rail through a zap. INV3's PMOS then turns on once the rail rises a PMOS threshold above N2, whatever the zap's slope. The detector follow gained a PMOS gated by N2 in series, so it acts only at the end of a hold and DET keeps its RC in standby. At 200 V to 2 kV the rail now peaks at 4.24 to 4.89 V over the five corners, worst at 700 V at slow_cold, where the shunt regulates the rail a threshold above N2 rather than setting the hold, and N2 creeps up with it (scratch copy of the powered zap at 200, 300, 500, 700, 1000, 1500 and 2000 V). Without INV2's PMOS the release is paced by the resistor, so it takes longer.
+
+The driver of the sixth attempt is the present one. A 2 kV zap on the powered rail peaks at 4.45 to 4.80 V within the first nanosecond, slow_cold best and fast_hot worst, with no rail maxima after the current peak, and lets go once, 2.2 to 6.2 us after the zap (hbm_powered bench on the schematic, all five corners). The window bench gives a single release after 1.78 to 5.17 us, and disable_release 94 to 155 ns. The kick stays below 0.14 V on a 400 mV step with 10 ns edges and below 0.1 V on a 300 mV ripple at 13.56 MHz, which draws 0.2 uA of shunt current at fast_hot (ripple bench, fifth attempt, whose kick is unchanged). With the fifth attempt's driver and the detector resistor cut to a tenth, the window fell to 386 ns at slow_cold and 388 ns at slow_hot, so fault_detector_resistor was still caught there (window bench on a scratch copy, schematic).
