@@ -25,11 +25,13 @@ VDETECT DRIVE 0 pwl(0 0 10u {vdd} 20u {vdd} {20u + vdd/25e3} 0)
 RDETECT DRIVE DET 10k
 
 .control
-save v(vdd) v(det) v(gate)
+save v(vdd) v(drive) v(gate)
 tran 20n 170u
 
 * lag at which GATE reaches half the rail
-let lag = v(vdd) - v(det)
+* Once GATE passes two NMOS thresholds the driver's detector reset pulls DET down, so DET
+* itself no longer shows the lag that tripped the chain. The lag is read at the source.
+let lag = v(vdd) - v(drive)
 let half = 0.5 * v(vdd)
 meas tran vt_v find lag when v(gate)=half rise=1
 meas tran vdd_v find v(vdd) when v(gate)=half rise=1

@@ -4,7 +4,7 @@
 
 * INV1, lag threshold
 * The diode-connected PMOS adds one threshold, so N1 rises only when VDD - DET exceeds two
-* PMOS thresholds. 5 um puts that lag at 1.38 V typical, 1.46 V at slow_cold and 1.23 V at
+* PMOS thresholds. 5 um puts that lag at 1.41 V typical, 1.49 V at slow_cold and 1.22 V at
 * fast_hot.
 XP1D X1 X1 VDD VDD sg13_hv_pmos w=5u l=0.45u
 XP1 N1 DET X1 X1 sg13_hv_pmos w=5u l=0.45u
@@ -12,22 +12,18 @@ XP1 N1 DET X1 X1 sg13_hv_pmos w=5u l=0.45u
 * INV1 hold
 * Once N2 is low this device shorts the diode above, so N1 stays at the rail while DET is low,
 * even when the fired shunt holds the rail near 0.9 V, below the two thresholds. This is what
-* holds the shunt on after a fast power-up and on a powered rail. 1 um sets N1 within tens of
-* nanoseconds at 0.9 V and keeps its own subthreshold current small on a supply ramp, where
-* N2 trails the rail by about 0.3 V.
-XP1H X1 N2 VDD VDD sg13_hv_pmos w=1u l=0.45u
+* holds the shunt on after a fast power-up and on a powered rail. On a supply ramp N2 trails
+* the rail by about 0.3 V, and the subthreshold current of a 1/0.45 um device here, of INV1's
+* input PMOS and of INV2's NMOS closed a loop that fired the shunt at fast_hot. 1/2 um breaks
+* that loop and still sets N1 within tens of nanoseconds at 0.9 V.
+XP1H X1 N2 VDD VDD sg13_hv_pmos w=1u l=2u
 
 * INV1 pull-down
-* It conducts once DET passes an NMOS threshold, which ends the hold. DET then stands at
-* 0.6 to 0.7 of a rail held near 0.9 V, so the hold lasts about one detector RC after the
-* zap current has gone. 1/2 um takes N1 down within a few hundred nanoseconds at that level.
-XN1 N1 DET VSS VSS sg13_hv_nmos w=1u l=2u
-
-* N1 leak
-* On a supply ramp below 1 V the INV1 devices leak into N1 while DET and N2 trail the rail,
-* and INV2 with the hold above would close a loop that fired the shunt at fast_hot. This
-* long device drains that leakage and costs the hold under a microampere.
-XN1W N1 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u
+* N1 has no other discharge path, and this device conducts only once DET passes an NMOS
+* threshold, which ends the hold. 10 um long holds it past 1 us at slow_hot, where the
+* detector is shortest, and keeps INV1's lag threshold, with the device fully on at a settled
+* DET, within 1.6 V.
+XN1 N1 DET VSS VSS sg13_hv_nmos w=0.3u l=10u
 
 * INV2
 XN2 N2 N1 VSS VSS sg13_hv_nmos w=10u l=0.45u
@@ -84,9 +80,9 @@ XRK KICK VSS VSS rppd w=0.5u l=16u
 * boost
 * The kick NMOS pulls the boost gate down, and a PMOS as wide as INV3's drives GATE from the
 * rail with the full rail as its gate drive. The boost node carries only that PMOS gate, so
-* 60 um takes it down within a few hundred picoseconds. About 55 kOhm of rhigh restores it in
+* six fingers of 10 um take it down within a few hundred picoseconds. About 55 kOhm of rhigh restores it in
 * some tens of nanoseconds, after the hold has taken over.
-XNK BOOST KICK VSS VSS sg13_hv_nmos w=60u l=0.45u
+XNK BOOST KICK VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
 XRB VDD BOOST VSS rhigh w=0.5u l=20u
 XPB GATE BOOST VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20
 
