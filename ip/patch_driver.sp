@@ -80,8 +80,8 @@ XRK KICK VSS VSS rppd w=0.5u l=16u
 * boost
 * The kick NMOS pulls the boost gate down, and a PMOS as wide as INV3's drives GATE from the
 * rail with the full rail as its gate drive. The boost node carries only that PMOS gate, so
-* six fingers of 10 um take it down within a few hundred picoseconds. About 55 kOhm of rhigh restores it in
-* some tens of nanoseconds, after the hold has taken over.
+* six fingers of 10 um take it down within a few hundred picoseconds. About 55 kOhm of rhigh
+* restores it in some tens of nanoseconds, after the hold has taken over.
 XNK BOOST KICK VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
 XRB VDD BOOST VSS rhigh w=0.5u l=20u
 XPB GATE BOOST VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20
