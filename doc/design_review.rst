@@ -206,17 +206,17 @@ The plan's third revision (the powered and negative zaps, the pulse ratings and 
      - On the 10 ns power-up through 100 Ohm the shunt holds the rail near 0.85 V, so DET charges no higher. A hold that ends on a timer leaves a lag of at least 2.15 V when the supply restores the rail, above the largest V_T of 1.46 V, so the shunt fires again for ever. On the powered zap such a timer would have to end between 0.45 and about 0.82 us at every corner, while the RC spreads 2.4 to 1.
      - Serious
      - The hold ends by bringing DET and N2 to the rail, as an internal disable through S_EN and the N2 device. The disable bench shows that this releases a fired shunt in one step.
-     - Rows hbm_window and window_release, and project row hbm_powered_release.
+     - Rows hbm_window and window_release, and project rows hbm_powered_release and hbm_powered_stability, at every corner and crossing. The driver's detector follow ties DET to the rail as the hold ends, and INV2's resistor paces the recovery, so both benches release once.
    * - R20
      - On a powered rail the chain cannot fire before the rail reaches vdd + V_T, 4.83 V at fast_hot and 4.98 V at fast_cold, while the zap lifts the rail by more than a volt in the first fraction of a nanosecond. Five nanoseconds into the zap the rail stood at 4.92 V at tt and 5.09 V at fast_hot with only C_gc acting, and the first 60 ns peaked at 5.00 V (slow_cold) to 5.12 V (fast_hot).
      - Serious
      - A set path fast enough for the first nanoseconds and referenced to the settled rail, which leaves the 400 mV step and the carrier ripple unfired.
-     - Project row hbm_powered at every corner, and row step_recovery. No row holds the carrier ripple.
+     - Project row hbm_powered at every corner, row step_recovery, and project row ripple_current (a 300 mV ripple at 13.56 MHz on a powered rail). The driver's kick answers the rail's slope within the first nanosecond, and INV3 against the settled N2 answers its level.
    * - R21
      - With EN low a 10 ns edge still fires the shunt fully, 23.7 mA through 100 Ohm at tt, so a hold set from GATE or N2 is set too and keeps the shunt on past the 200 ns of disable_release. After a power-down EN lags the rail by up to 0.93 V just when the hold must set.
      - Serious
      - EN resets the hold itself, sized so that the lag after a power-down cannot defeat the set.
-     - Project rows disable_release and hbm_powerdown at every corner.
+     - Project rows disable_release and hbm_powerdown at every corner. The detector reset runs through a device gated by EN, and hbm_powerdown prints N1 and DET 3 ns into the zap.
    * - R22
      - Between bursts the rail returns within 1 % of vdd and the shunt drops below 1 uA, so a release figure taken at any crossing passes, and so do rail maxima counted over 2 us.
      - Serious
@@ -242,3 +242,28 @@ The plan's third revision (the powered and negative zaps, the pulse ratings and 
      - Minor
      - The fault is declared against each row that a scratch copy shows it to fail, one entry each.
      - The planted fault fault_powered_hold and its entries.
+
+Driver for the powered rail
+---------------------------
+
+The driver that holds a powered rail departs from the plan's Operation section, so its schematic was reviewed by one reader who had no part in it, against the specification, the plan and R19 to R21. The reader ran scratch benches on the schematic, two at a time, while the layout was being drawn: the powered zap at 200 V to 3 kV, the window, disable, hbm_powerdown and ripple benches, a second zap during and after the hold, a 30 ns power-up and a supply dip, at the corners and crossings named below. The step, ramp, standby, driver_threshold, hbm and hbm_negative benches and the powered zap at slow_hot and fast_cold were left for the sign-off run. The driver was then changed for D1 as the design note "A zap on a powered rail" describes, and D2 by a change of the window bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The set path answered only the slope of the rail. In standby the detector follow tied DET to the rail and INV2's PMOS tied N2 to it, so neither INV1 nor INV3 saw a lag. A powered zap too slow for the kick went unclamped: 10.27 V at 200 V at tt, 9.51 V at slow_cold and 9.92 V at fast_hot, and over 12 V at 500 V and 1 kV at tt, while 2 kV held at 4.62 V.
+     - Serious
+     - INV2 has no PMOS, so N2 holds the settled rail through a zap and INV3's PMOS fires once the rail rises a threshold above it. The detector follow acts only while N2 is low, at the end of a hold.
+     - Project row hbm_powered at 2 kV at every corner. The lower levels were run on scratch copies (4.24 to 4.89 V from 200 V to 2 kV over the five corners) and have no row; the ratings of a later revision step the level.
+   * - D2
+     - The window bench's vt_v took the lag at the end of the hold as the driver's threshold. With the detector follow it read 0.13 to 0.17 V, so the figure and its comment were wrong.
+     - Minor
+     - The bench prints release_lag_v, the lag as the rail passes 0.9·vdd, which shows that the release opens no lag. The threshold stays with the driver_threshold bench.
+     - Window bench, every corner.
