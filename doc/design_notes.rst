@@ -200,7 +200,7 @@ One whole run failed fault_quarter_shunt because its build stopped in KLayout wi
 A zap on a powered rail
 -----------------------
 
-The specification's 2 kV source switched onto the drawn clamp while a supply held it at vdd through 100 Ohm peaked at 5.44 V at fast_hot to 5.77 V at slow_cold, and rang with about 14 ns between rail maxima until the shunt let go near 0.6 us (hbm_powered bench, all five corners). The reading behind the third revision of the plan held on our own runs. INV1's pull-down is gated by DET, which starts at the rail, so it holds N1 low, and only the Miller capacitor and INV3's PMOS, whose gate the INV2 MIM holds at the settled rail, lift GATE. Half a nanosecond into the zap the rail has risen by 1.3 V at fast_hot, with only 0.1 A flowing, and GATE stands at 0.92 V. Five attempts were made on the schematic, each judged on a scratch copy of the powered zap that starts from a settled operating point (25 s a run), and on the window, ramp and disable benches at the corners named.
+The specification's 2 kV source switched onto the drawn clamp while a supply held it at vdd through 100 Ohm peaked at 5.44 V at fast_hot to 5.77 V at slow_cold, and rang with about 14 ns between rail maxima until the shunt let go near 0.6 us (hbm_powered bench, all five corners). The reading behind the third revision of the plan held on our own runs. INV1's pull-down is gated by DET, which starts at the rail, so it holds N1 low, and only the Miller capacitor and INV3's PMOS, whose gate the INV2 MIM holds at the settled rail, lift GATE. Half a nanosecond into the zap the rail has risen by 1.3 V at fast_hot, with only 0.1 A flowing, and GATE stands at 0.92 V. Seven attempts were made on the schematic, each judged on a scratch copy of the powered zap that starts from a settled operating point (25 s a run), and on the window, ramp and disable benches at the corners named.
 
 1. A differentiator from the rail (0.4 pF and 8 kOhm) drove a 40 um NMOS on N2 and a 10 um NMOS on DET, and a 2 um PMOS gated by N1 tied DET to the rail. The differentiator reached only 1.08 V at tt, so the NMOS on N2 barely moved the 3 pF of the INV2 MIM, while the PMOS on DET carried DET up with the rail. The rail reached 19.9 V at tt.
 2. A 30 um PMOS gated by DET with an NMOS follower fed N1 once the lag passed one PMOS threshold, and an NMOS on DET, gated from GATE through a diode, held DET low while the zap current flowed. The hold now set and let go once, and the rail peaked at 4.75 V at tt and 4.95 V at fast_hot, but the diode in the reset's source left DET at 0.5 to 0.6 V, so the hold lasted over 3 us. A follower from GATE in place of the diode sets the reset's threshold at two NMOS thresholds with no floor on DET, and the hold then let go after 2 to 3 us. The peak still came within the first nanosecond, 4.98 V at fast_hot, because the lag is only about 1 V and a PMOS gated by it gives some microamperes a micrometre. A 7.9 pF Miller capacitor gave 5.00 V and a 400 um INV3 PMOS 4.95 V at fast_hot, neither enough.
@@ -212,4 +212,11 @@ A review of the fifth attempt's schematic against R19 to R21 found that smaller 
 
 6. INV2 lost its PMOS, so N2 follows the rail only through its 240 kOhm resistor and holds the settled rail through a zap. INV3's PMOS then turns on once the rail rises a PMOS threshold above N2, whatever the zap's slope. The detector follow gained a PMOS gated by N2 in series, so it acts only at the end of a hold and DET keeps its RC in standby. At 200 V to 2 kV the rail now peaks at 4.24 to 4.89 V over the five corners, worst at 700 V at slow_cold, where the shunt regulates the rail a threshold above N2 rather than setting the hold, and N2 creeps up with it (scratch copy of the powered zap at 200, 300, 500, 700, 1000, 1500 and 2000 V). Without INV2's PMOS the release is paced by the resistor, so it takes longer.
 
-The driver of the sixth attempt is the present one. A 2 kV zap on the powered rail peaks at 4.45 to 4.80 V within the first nanosecond, slow_cold best and fast_hot worst, with no rail maxima after the current peak, and lets go once, 2.2 to 6.2 us after the zap (hbm_powered bench on the schematic, all five corners). The window bench gives a single release after 1.78 to 5.17 us, and disable_release 94 to 155 ns. The kick stays below 0.14 V on a 400 mV step with 10 ns edges and below 0.1 V on a 300 mV ripple at 13.56 MHz, which draws 0.2 uA of shunt current at fast_hot (ripple bench, fifth attempt, whose kick is unchanged). With the fifth attempt's driver and the detector resistor cut to a tenth, the window fell to 386 ns at slow_cold and 388 ns at slow_hot, so fault_detector_resistor was still caught there (window bench on a scratch copy, schematic).
+7. The sixth attempt failed driver_threshold, which read the lag at DET. Adding the new parts one at a time to the earlier driver found the first cause. The detector reset pulls DET down once GATE passes two NMOS thresholds, so DET no longer shows the lag that tripped the chain, and the earlier driver with the reset alone read 2.08 V at tt against 1.38 V without it. The bench now reads the lag at its source. The sixth attempt then read 1.79 to 2.04 V, and 1.35 to 1.71 V with its INV1 pull-down back at 0.3/10 um, because the N1 leak device adds to that pull-down. The N1 leak device is gone, and the INV1 hold is 1/2 um in place of 1/0.45 um, which breaks the ramp's loop instead. V_T is 1.22 to 1.49 V, and the ramp bench gives 0.030 uA at fast_hot (driver_threshold and ramp benches on the schematic, all five corners).
+
+The driver of the seventh attempt is the present one. A 2 kV zap on the powered rail peaks at 4.45 to 4.80 V within the first nanosecond, slow_cold best and fast_hot worst, with no rail maxima after the current peak, and lets go once, 2.9 to 7.8 us after the zap, fast_cold longest (hbm_powered bench on the schematic, all five corners). The window bench gives a single release after 2.50 to 6.96 us, and disable_release 93 to 136 ns. The kick stays below 0.14 V on a 400 mV step with 10 ns edges and below 0.1 V on a 300 mV ripple at 13.56 MHz, which draws 0.2 uA of shunt current at fast_hot (ripple bench). The release is paced by INV2's resistor rather than by the detector, so it is longer than before and depends little on the detector's RC.
+
+Detector-resistor fault no longer caught
+----------------------------------------
+
+With the detector resistor cut to a tenth, the present driver still holds the shunt on for 1.26 us at slow_cold and 1.41 us at slow_hot after a 10 ns power-up, against 2.93 and 2.50 us uncut (window bench on a scratch copy, schematic). Once DET passes INV1's threshold, the rail recovers only as fast as INV2's resistor lets N2 follow it, so the window no longer falls below 450 ns, and fault_detector_resistor fails no row of signoff/patch.toml. The same cut on the scratch copy met every row of the hbm, hbm_powered, disable, ripple and step benches at the corners run. The fault stays planted, and signoff/pending lists it as a miss. The cut is still caught in the detector's own configuration, by detector_tau (fault_detector_resistor_tau). The driver was not made weaker to catch it.
