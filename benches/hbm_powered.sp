@@ -20,8 +20,9 @@ VSUPPLY SOURCE 0 pwl(0 0 {ramp} {vdd})
 RSUPPLY SOURCE VDD 100
 
 * HBM source
-* switched onto the rail at the zap
-XHBM PROBE 0 hbm_source
+* switched onto the rail at the zap, charged to zap_v, which a run may set negative
+.param zap_v=2000
+XHBM PROBE 0 hbm_source charge_v={zap_v}
 SHBM PROBE ZAP HBM_ON 0 relay
 VHBM_ON HBM_ON 0 pwl(0 0 {zap} 0 {zap+1n} 1)
 VHBM ZAP VDD 0
@@ -74,6 +75,7 @@ echo "en_drift_mv = $&en_drift_mv"
 
 * zap
 meas tran peak_rail_v max v(vdd) from=$&zap to=$&stop
+meas tran min_rail_v min v(vdd) from=$&zap to=$&stop
 meas tran source_peak_a max i(vhbm) from=$&zap to=$&stop
 meas tran shunt_peak_a max ishunt from=$&zap to=$&stop
 let first = zap + 60n
