@@ -14,7 +14,10 @@ from model.equations import ModelError, Source
 # The release follows a 10 ns edge to vdd through 100 Ohm, as in the window bench.
 WINDOW_SUPPLY_OHM = 100.0
 
-# threshold sweep of INV1's NMOS
+# window bench's release level, as a share of vdd
+RELEASED_SHARE = 0.9
+
+# threshold sweeps of INV1's NMOS and INV3's PMOS
 LINEAR_DRAIN_V = 0.05
 GATE_STEP_V = 0.01
 
@@ -78,6 +81,82 @@ def threshold_deck(netlist, header, vdd):
     return "\n".join(lines) + "\n"
 
 
+def inverter3_threshold_deck(netlist, header, vdd):
+    """A deck that sweeps the gate of INV3's PMOS, the driver's PMOS from VDD to GATE on N2, at a small drain voltage."""
+    devices = [device for device in spice.gate_devices(Path(netlist).read_text(), "patch_driver", "sg13_hv_pmos", "N2")
+               if {device[0].lower(), device[1].lower()} == {"gate", "vdd"}]
+    if not devices:
+        raise ModelError("the netlist's patch_driver has no sg13_hv_pmos from VDD to GATE with its gate on N2")
+    bulks = {bulk.upper() for _, _, bulk, _ in devices}
+    if bulks != {"VDD"}:
+        raise ModelError(f"INV3's PMOS has its bulk on {' and '.join(sorted(bulks))}, not on VDD")
+
+    # Source and bulk sit at 0 V, with the gate and the drain below them.
+    lines = ["PATCH model: INV3's PMOS in its linear region", f".include {header}"]
+    lines += [f"XINV3_{index} DRAIN GATE 0 0 sg13_hv_pmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]
+    lines += [f"VDRAIN 0 DRAIN {LINEAR_DRAIN_V}", "VGATE 0 GATE 0",
+              ".control", f"dc vgate 0 {vdd} {GATE_STEP_V}",
+              "set wr_singlescale", "set wr_vecnames",
+              "let drain_a = -i(vdrain)", "let source_gate_v = -v(gate)",
+              "wrdata threshold.txt source_gate_v drain_a",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def net_parts(netlist, model, nodes, bulk=None):
+    """Parts of one of the driver's two-ended kit devices, as (ends, parameters), with the deck's nodes for its ends.
+
+    nodes maps the two nets that the device joins, in lower case and in either order, to the
+    deck's nodes. A part's bulk, where the device has one, must be the given net.
+    """
+    between = " and ".join(sorted(name.upper() for name in nodes))
+    parts = []
+    for terminals, parameters in spice.instances(Path(netlist).read_text(), "patch_driver", model):
+        if {name.lower() for name in terminals[:2]} != set(nodes):
+            continue
+        if len(terminals) != (2 if bulk is None else 3):
+            raise ModelError(f"the driver's {model} between {between} has {len(terminals)} terminals")
+        if bulk is not None and terminals[2].lower() != bulk:
+            raise ModelError(f"the driver's {model} between {between} has its bulk on {terminals[2]}, not on {bulk.upper()}")
+        parts.append(([nodes[name.lower()] for name in terminals[:2]], parameters))
+    if not parts:
+        raise ModelError(f"the netlist's patch_driver has no {model} between {between}")
+    return parts
+
+
+def inverter2_deck(netlist, header, vdd):
+    """A deck of INV2's pull-up and load on N2, as the detector's bench takes its R and C."""
+    resistor = net_parts(netlist, "rhigh", {"vdd": "RAIL_RES", "n2": "N2_RES"}, bulk="vss")
+    capacitor = net_parts(netlist, "cap_cmim", {"n2": "NODE", "vss": "0"})
+
+    lines = ["PATCH model: INV2's pull-up and load on N2", f".include {header}"]
+
+    # resistance
+    # the rail at vdd and N2 held at 0 V, as in the detector's bench
+    lines += [f"XR2_{index} {' '.join(nodes)} 0 rhigh {parameters}" for index, (nodes, parameters) in enumerate(resistor)]
+    lines += [f"VRAIL_RES RAIL_RES 0 {vdd}", "VN2_RES N2_RES 0 0"]
+
+    # capacitance
+    # N2 and the rail ramped together, so the resistor carries no current
+    lines += [f"XR2_CAP_{index} NODE NODE 0 rhigh {parameters}" for index, (_, parameters) in enumerate(resistor)]
+    lines += [f"XC2_{index} {' '.join(nodes)} cap_cmim {parameters}" for index, (nodes, parameters) in enumerate(capacitor)]
+    lines += [f"VNODE NODE 0 pwl(0 0 1u {vdd})"]
+
+    lines += [".save v(rail_res) v(node) i(vn2_res) i(vnode)",
+              ".control", "tran 2n 1u",
+              "meas tran rail_v avg v(rail_res) from=0.5u to=1u",
+              "meas tran resistor_a avg i(vn2_res) from=0.5u to=1u",
+              "meas tran node_start_v find v(node) at=0.5u",
+              "meas tran node_end_v find v(node) at=1u",
+              "meas tran ramp_a avg i(vnode) from=0.5u to=1u",
+              "let pull_up_kohm = rail_v / resistor_a / 1e3",
+              "let load_pf = -ramp_a * 0.5u / (node_end_v - node_start_v) * 1e12",
+              'echo "pull_up_kohm = $&pull_up_kohm"',
+              'echo "load_pf = $&load_pf"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def block_runs(folder, header, netlist, vdd, charge_v):
     """Every simulated quantity that the model needs, and the transistor zap, at this corner."""
     found = {}
@@ -94,6 +173,15 @@ def block_runs(folder, header, netlist, vdd, charge_v):
     spice.run(threshold_deck(netlist, header, vdd), folder, "threshold")
     gate_v, drain_a = spice.columns(Path(folder) / "threshold" / "threshold.txt", ["v(gate)", "drain_a"])
     found["inv1_threshold_v"] = equations.extrapolated_threshold(gate_v, drain_a, LINEAR_DRAIN_V)
+
+    # INV2's pull-up and load
+    log = spice.run(inverter2_deck(netlist, header, vdd), folder, "inverter2")
+    found |= spice.figures(log, ["pull_up_kohm", "load_pf"], "inverter2")
+
+    # INV3's PMOS threshold
+    spice.run(inverter3_threshold_deck(netlist, header, vdd), folder, "inverter3")
+    gate_v, drain_a = spice.columns(Path(folder) / "inverter3" / "threshold.txt", ["source_gate_v", "drain_a"])
+    found["inv3_threshold_v"] = equations.extrapolated_threshold(gate_v, drain_a, LINEAR_DRAIN_V)
 
     # shunt I-V and leakage
     log = spice.run(spice.deck_from_bench(spice.BENCHES / "shunt_iv.sp", header, netlist), folder, "shunt_iv")
@@ -116,8 +204,11 @@ def model_figures(found, vdd, source):
     transistor_peak = found["peak_rail_v"]
 
     held = equations.held_rail(shunt, vdd, WINDOW_SUPPLY_OHM)
-    release = equations.release_time(found["detector_kohm"] * 1e3, found["detector_pf"] * 1e-12,
-                                     found["inv1_threshold_v"], held)
+    hold = equations.hold_time(found["detector_kohm"] * 1e3, found["detector_pf"] * 1e-12,
+                               found["inv1_threshold_v"], held)
+    recovery = equations.recovery_time(found["pull_up_kohm"] * 1e3, found["load_pf"] * 1e-12,
+                                       found["inv3_threshold_v"], held, RELEASED_SHARE * vdd)
+    release = equations.release_time(hold, recovery)
     leakage = found["leak_na"] * 1e-9
 
     return {
@@ -133,7 +224,13 @@ def model_figures(found, vdd, source):
         "detector_pf": found["detector_pf"],
         "detector_rc_us": found["detector_kohm"] * found["detector_pf"] * 1e-3,
         "inv1_threshold_v": found["inv1_threshold_v"],
+        "inv2_pull_up_kohm": found["pull_up_kohm"],
+        "inv2_load_pf": found["load_pf"],
+        "inv2_rc_us": found["pull_up_kohm"] * found["load_pf"] * 1e-3,
+        "inv3_threshold_v": found["inv3_threshold_v"],
         "model_held_rail_v": held,
+        "model_hold_us": hold * 1e6,
+        "model_recovery_us": recovery * 1e6,
         "model_release_us": release * 1e6,
         "model_standby_na": found["leak_na"],
         "model_standby_nw": equations.standby_power(vdd, leakage) * 1e9,

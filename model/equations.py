@@ -143,12 +143,54 @@ def held_rail(shunt, supply_v, supply_ohm):
     return brentq(balance, 0.0, supply_v, xtol=1e-6)
 
 
-def release_time(resistance, capacitance, threshold_v, held_v):
+def require_positive(name, value):
+    """A block result that must be a finite positive number."""
+    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{name} is {value:g}, which is not a finite positive number")
+    return value
+
+
+def hold_time(resistance, capacitance, threshold_v, held_v):
     """Time for DET to charge from 0 V through R C toward the held rail until it passes the NMOS threshold."""
-    # t_release = R C ln(V_hold / (V_hold - V_th)), and no release while V_hold <= V_th
+    # t_hold = R C ln(V_hold / (V_hold - V_th)), and no end to the hold while V_hold <= V_th
+    for name, value in (("the detector's resistance", resistance), ("the detector's capacitance", capacitance),
+                        ("INV1's NMOS threshold", threshold_v), ("the held rail", held_v)):
+        require_positive(name, value)
     if held_v <= threshold_v:
         return math.inf
     return resistance * capacitance * math.log(held_v / (held_v - threshold_v))
+
+
+def recovery_time(resistance, capacitance, threshold_v, held_v, released_v):
+    """Time for the rail to rise from the held level to released_v once the hold ends.
+
+    N2 starts at 0 V and charges through INV2's pull-up R2 from the rail onto C2. INV3's PMOS
+    keeps the shunt on while the rail stands more than its threshold V_tp above N2, so the rail
+    stays at V_hold until N2 reaches V_hold - V_tp, and from then on the rail follows a threshold
+    above N2. R2 then carries V_tp, and both rise at V_tp / (R2 C2). Where V_tp is above the held
+    rail, N2 needs no time to come within a threshold of it, and the rail rises from V_tp at once.
+    """
+    for name, value in (("INV2's pull-up", resistance), ("INV2's load", capacitance),
+                        ("INV3's PMOS threshold", threshold_v), ("the held rail", held_v),
+                        ("the released rail", released_v)):
+        require_positive(name, value)
+    start_v = max(held_v, threshold_v)
+    if released_v <= start_v:
+        raise ModelError(f"the released rail, {released_v:g} V, is not above the recovery's start at {start_v:g} V")
+    time_constant = resistance * capacitance
+
+    # N2 to a threshold below the held rail: R2 C2 ln(V_hold / V_tp)
+    delay = time_constant * math.log(held_v / threshold_v) if held_v > threshold_v else 0.0
+
+    # rail from the larger of V_hold and V_tp: R2 C2 (V_release - V_start) / V_tp
+    rise = time_constant * (released_v - start_v) / threshold_v
+    return delay + rise
+
+
+def release_time(hold_s, recovery_s):
+    """Time from the power-up to the release: the hold, then the rail's recovery."""
+    # t_release = t_hold + t_recovery
+    return hold_s + recovery_s
 
 
 def standby_power(supply_v, leakage_a):

@@ -179,11 +179,24 @@ def subcircuit(netlist_text, cell):
     raise ModelError(f"the netlist holds no subcircuit {cell}")
 
 
-def gate_devices(netlist_text, cell, model, gate):
-    """Instances of a kit MOS in a cell whose gate is the given net, as (drain, source, bulk, parameters)."""
-    devices = []
+def instances(netlist_text, cell, model):
+    """Instances of a kit device in a cell, as (terminals, parameters), the terminals in the netlist's order."""
+    found = []
     for line in subcircuit(netlist_text, cell):
         words = line.split()
-        if words[0][0].lower() == "x" and len(words) > 5 and words[5].lower() == model and words[2].lower() == gate.lower():
-            devices.append((words[1], words[3], words[4], " ".join(words[6:])))
-    return devices
+        if words[0][0].lower() != "x":
+            continue
+
+        # The model is the last word before the first parameter.
+        named = [index for index, word in enumerate(words) if "=" in word]
+        end = named[0] if named else len(words)
+        if end >= 3 and words[end - 1].lower() == model.lower():
+            found.append((words[1:end - 1], " ".join(words[end:])))
+    return found
+
+
+def gate_devices(netlist_text, cell, model, gate):
+    """Instances of a kit MOS in a cell whose gate is the given net, as (drain, source, bulk, parameters)."""
+    return [(terminals[0], terminals[2], terminals[3], parameters)
+            for terminals, parameters in instances(netlist_text, cell, model)
+            if len(terminals) == 4 and terminals[1].lower() == gate.lower()]

@@ -8,6 +8,7 @@ from pathlib import Path
 from unittest import mock
 
 import numpy as np
+from scipy.integrate import solve_ivp
 
 from model import bench, equations, spice
 from model.equations import ModelError, Source
@@ -24,6 +25,21 @@ def series_rlc_peak_current(source, shunt_ohm):
     slow, fast = -damping + root, -damping - root
     peak_s = math.log(fast / slow) / (slow - fast)
     return source.charge_v / (source.inductance * (slow - fast)) * (math.exp(slow * peak_s) - math.exp(fast * peak_s))
+
+
+def followed_recovery(time_constant, threshold_v, held_v, released_v):
+    """Time for a rail that stays at the held level or a threshold above N2 to reach released_v, integrated."""
+    # dN2/dt = (V_rail - N2) / (R2 C2), with V_rail = max(V_hold, N2 + V_tp)
+    def rate(_, state):
+        return [(max(held_v, state[0] + threshold_v) - state[0]) / time_constant]
+
+    def released(_, state):
+        return max(held_v, state[0] + threshold_v) - released_v
+    released.terminal = True
+
+    solved = solve_ivp(rate, (0.0, 100 * time_constant), [0.0], events=released, rtol=1e-10, atol=1e-12,
+                       max_step=time_constant / 100)
+    return float(solved.t_events[0][0])
 
 
 def write_table(path, names, columns):
@@ -121,10 +137,55 @@ class Release(unittest.TestCase):
     def test_one_time_constant(self):
         # DET reaches 1 - 1/e of the held rail after one R C.
         held = 0.9
-        self.assertAlmostEqual(equations.release_time(1e6, 1e-12, held * (1 - math.exp(-1)), held), 1e-6, places=12)
+        self.assertAlmostEqual(equations.hold_time(1e6, 1e-12, held * (1 - math.exp(-1)), held), 1e-6, places=12)
 
     def test_threshold_above_the_held_rail_never_releases(self):
-        self.assertEqual(equations.release_time(1e6, 1e-12, 0.95, 0.9), math.inf)
+        self.assertEqual(equations.hold_time(1e6, 1e-12, 0.95, 0.9), math.inf)
+
+    def test_garbled_hold_fails(self):
+        with self.assertRaises(ModelError):
+            equations.hold_time(1e6, 1e-12, math.nan, 0.9)
+        with self.assertRaises(ModelError):
+            equations.hold_time(0.0, 1e-12, 0.7, 0.9)
+
+    def test_recovery_worked_by_hand(self):
+        # 1 MOhm and 1 pF, V_tp = 0.5 V, held at 1.0 V, released at 3.0 V:
+        # N2 waits 1 us ln(1.0 / 0.5) = 0.693 us, and the rail then rises 2.0 V at 0.5 V/us in 4 us.
+        self.assertAlmostEqual(equations.recovery_time(1e6, 1e-12, 0.5, 1.0, 3.0), (math.log(2) + 4) * 1e-6, places=15)
+
+    def test_recovery_follows_the_integrated_follower(self):
+        # the tt figures: 259 kOhm and 3.05 pF, V_tp = 0.64 V, held at 0.89 V, released at 0.9 of 3.3 V
+        expected = followed_recovery(259e3 * 3.05e-12, 0.64, 0.89, 2.97)
+        self.assertAlmostEqual(equations.recovery_time(259e3, 3.05e-12, 0.64, 0.89, 2.97), expected, delta=expected * 1e-4)
+
+    def test_recovery_with_threshold_and_held_rail_exchanged(self):
+        # With V_tp above the held rail, N2 needs no wait and the rail rises from V_tp: 2.0 V at 1 V/us.
+        self.assertAlmostEqual(equations.recovery_time(1e6, 1e-12, 1.0, 0.5, 3.0), 2e-6, places=15)
+        self.assertAlmostEqual(equations.recovery_time(1e6, 1e-12, 1.0, 0.5, 3.0),
+                               followed_recovery(1e-6, 1.0, 0.5, 3.0), delta=2e-10)
+        self.assertAlmostEqual(equations.recovery_time(1e6, 1e-12, 0.5, 1.0, 3.0),
+                               followed_recovery(1e-6, 0.5, 1.0, 3.0), delta=5e-10)
+
+    def test_recovery_with_resistance_and_capacitance_exchanged(self):
+        self.assertEqual(equations.recovery_time(2.6e5, 3e-12, 0.64, 0.89, 2.97),
+                         equations.recovery_time(3e-12, 2.6e5, 0.64, 0.89, 2.97))
+
+    def test_garbled_recovery_fails(self):
+        for arguments in ((1e6, 1e-12, 0.0, 1.0, 3.0), (1e6, 1e-12, -0.5, 1.0, 3.0), (1e6, 1e-12, math.nan, 1.0, 3.0),
+                          (0.0, 1e-12, 0.5, 1.0, 3.0), (1e6, -1e-12, 0.5, 1.0, 3.0), (1e6, 1e-12, 0.5, math.inf, 3.0)):
+            with self.subTest(arguments=arguments), self.assertRaises(ModelError):
+                equations.recovery_time(*arguments)
+
+    def test_release_below_the_start_fails(self):
+        with self.assertRaisesRegex(ModelError, "not above the recovery's start"):
+            equations.recovery_time(1e6, 1e-12, 0.5, 1.0, 0.9)
+        with self.assertRaisesRegex(ModelError, "not above the recovery's start"):
+            equations.recovery_time(1e6, 1e-12, 3.5, 1.0, 3.0)
+
+    def test_release_is_the_hold_then_the_recovery(self):
+        hold = equations.hold_time(1e6, 1e-12, 0.9 * (1 - math.exp(-1)), 0.9)
+        recovery = equations.recovery_time(1e6, 1e-12, 0.5, 0.9, 3.0)
+        self.assertAlmostEqual(equations.release_time(hold, recovery), 1e-6 + recovery, places=15)
 
     def test_held_rail_of_a_resistor_shunt(self):
         # 3.3 V through 100 Ohm into 10 Ohm: 0.3 V
@@ -229,6 +290,80 @@ class BlockResults(unittest.TestCase):
         netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n.ends patch_driver\n")
         with self.assertRaisesRegex(ModelError, "no sg13_hv_nmos with its gate on DET"):
             bench.threshold_deck(netlist, "/run/header.spice", 3.3)
+
+    def test_inverter2_deck_from_the_schematic(self):
+        # the driver's own devices: XR2 between VDD and N2, not XRB on BOOST or XRF on SENSE
+        deck = bench.inverter2_deck(spice.ROOT / "ip" / "patch_driver.sp", "/run/header.spice", 3.3)
+        self.assertIn("XR2_0 RAIL_RES N2_RES 0 rhigh w=0.5u l=12.77u b=5", deck)
+        self.assertIn("XR2_CAP_0 NODE NODE 0 rhigh w=0.5u l=12.77u b=5", deck)
+        self.assertIn("XC2_0 NODE 0 cap_cmim w=45u l=45u", deck)
+        self.assertNotIn("XR2_1", deck)
+        self.assertNotIn("XC2_1", deck)
+        self.assertIn("VRAIL_RES RAIL_RES 0 3.3", deck)
+
+    def test_inverter2_deck_takes_renamed_exchanged_and_split_parts(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "X4 N2 VDD VSS rhigh l=12.77u w=0.5u b=5 ps=0.18u\n"
+                           "X7 VSS N2 cap_cmim l=45u w=22.5u\n"
+                           "X8 N2 VSS cap_cmim l=45u w=22.5u\n"
+                           "X9 VDD BOOST VSS rhigh l=20u w=0.5u\n.ends patch_driver\n")
+        deck = bench.inverter2_deck(netlist, "/run/header.spice", 3.0)
+        self.assertIn("XR2_0 N2_RES RAIL_RES 0 rhigh l=12.77u w=0.5u b=5 ps=0.18u", deck)
+        self.assertIn("XC2_0 0 NODE cap_cmim l=45u w=22.5u", deck)
+        self.assertIn("XC2_1 NODE 0 cap_cmim l=45u w=22.5u", deck)
+        self.assertNotIn("l=20u", deck)
+
+    def test_inverter2_deck_without_its_devices_fails(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "XC2 N2 VSS cap_cmim w=45u l=45u\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "no rhigh between N2 and VDD"):
+            bench.inverter2_deck(netlist, "/run/header.spice", 3.3)
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "XR2 VDD N2 VSS rhigh w=0.5u l=12.77u b=5\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "no cap_cmim between N2 and VSS"):
+            bench.inverter2_deck(netlist, "/run/header.spice", 3.3)
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "XR2 VDD N2 VDD rhigh w=0.5u l=12.77u b=5\nXC2 N2 VSS cap_cmim w=45u l=45u\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "bulk on VDD, not on VSS"):
+            bench.inverter2_deck(netlist, "/run/header.spice", 3.3)
+
+    def test_inverter3_threshold_deck_from_the_schematic(self):
+        # INV3's PMOS alone among the PMOS with their gates on N2
+        deck = bench.inverter3_threshold_deck(spice.ROOT / "ip" / "patch_driver.sp", "/run/header.spice", 3.3)
+        self.assertIn("XINV3_0 DRAIN GATE 0 0 sg13_hv_pmos w=200u l=0.45u ng=20", deck)
+        self.assertNotIn("XINV3_1", deck)
+        self.assertIn("dc vgate 0 3.3 0.01", deck)
+
+    def test_inverter3_threshold_deck_takes_exchanged_parts(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "X1 VDD N2 GATE VDD sg13_hv_pmos ad=2p w=10u l=0.45u\n"
+                           "X2 GATE N2 VDD VDD sg13_hv_pmos ad=2p w=10u l=0.45u\n"
+                           "X3 a_5_9# N2 VDD VDD sg13_hv_pmos w=1u l=2u\n"
+                           "X5 GATE N2 VSS VSS sg13_hv_nmos w=2u l=0.45u\n.ends patch_driver\n")
+        deck = bench.inverter3_threshold_deck(netlist, "/run/header.spice", 3.6)
+        self.assertIn("XINV3_0 DRAIN GATE 0 0 sg13_hv_pmos ad=2p w=10u l=0.45u", deck)
+        self.assertIn("XINV3_1 DRAIN GATE 0 0 sg13_hv_pmos ad=2p w=10u l=0.45u", deck)
+        self.assertNotIn("XINV3_2", deck)
+
+    def test_inverter3_threshold_deck_without_the_device_fails(self):
+        netlist = self.path / "cells.spice"
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "XP3 GATE BOOST VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "no sg13_hv_pmos from VDD to GATE with its gate on N2"):
+            bench.inverter3_threshold_deck(netlist, "/run/header.spice", 3.3)
+        netlist.write_text(".subckt patch_driver DET EN GATE VDD VSS\n"
+                           "XP3 GATE N2 VDD VSS sg13_hv_pmos w=200u l=0.45u ng=20\n.ends patch_driver\n")
+        with self.assertRaisesRegex(ModelError, "bulk on VSS, not on VDD"):
+            bench.inverter3_threshold_deck(netlist, "/run/header.spice", 3.3)
+
+    def test_device_lines_without_parameters_or_with_continuations(self):
+        netlist = (".subckt patch_driver DET EN GATE VDD VSS\n"
+                   "XR2 VDD N2 VSS rhigh\n+ w=0.5u l=12.77u b=5\nXC2 N2 VSS cap_cmim\n.ends patch_driver\n")
+        self.assertEqual(spice.instances(netlist, "patch_driver", "rhigh"), [(["VDD", "N2", "VSS"], "w=0.5u l=12.77u b=5")])
+        self.assertEqual(spice.instances(netlist, "patch_driver", "cap_cmim"), [(["N2", "VSS"], "")])
 
     def test_hbm_source_from_its_subcircuit(self):
         source = bench.hbm_source(2000.0)
