@@ -185,6 +185,52 @@ Detector deck voided by its slope measure
 
 The model's first detector deck took the slope of its ramp with ngspice's deriv measure, which ngspice 45 does not support ("function 'deriv' currently not supported"). The failed measure voided the run, and the model bench stopped with that message (signoff sim, model bench, tt). The deck now takes the slope from the ramp's voltage at two times.
 
+Model release without the recovery
+----------------------------------
+
+The model's release was the detector's hold alone, R C ln(V_hold / (V_hold - V_th)), which gave 1.99 us at tt against the window bench's 4.37 us (signoff sim, model and window benches, tt). Since INV2 lost its PMOS, N2 rises only through the 240 kOhm pull-up once the hold ends, and INV3's PMOS keeps the shunt on while the rail stands a threshold above N2, so the rail follows N2 up from the held level. The model now adds that recovery: N2 first charges to a threshold below the held rail, R2 C2 ln(V_hold / V_tp), and the rail then rises to 0.9 vdd at V_tp / (R2 C2). R2, C2 and V_tp come from decks of the driver's own rhigh, MIM and INV3 PMOS at the bench's corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R2 C2
+     - V_tp
+     - Hold
+     - Recovery
+     - Model release
+     - Window bench
+   * - tt
+     - 259.4 kOhm, 3.05 pF
+     - 0.641 V
+     - 1.99 us
+     - 2.83 us
+     - 4.82 us
+     - 4.37 us
+   * - slow_cold
+     - 207.0 kOhm, 2.75 pF
+     - 0.726 V
+     - 1.62 us
+     - 1.53 us
+     - 3.14 us
+     - 2.93 us
+   * - slow_hot
+     - 176.1 kOhm, 2.75 pF
+     - 0.650 V
+     - 1.02 us
+     - 1.49 us
+     - 2.51 us
+     - 2.50 us
+   * - fast_hot
+     - 293.4 kOhm, 3.36 pF
+     - 0.537 V
+     - 2.03 us
+     - 4.85 us
+     - 6.88 us
+     - 6.23 us
+
+The model is 0.3 to 10.5 % long (signoff sim, model and window benches on the schematic at each corner). A copy of the window deck at tt that wrote N1, N2 and GATE out shows why. N1 falls through half the held rail at 2.17 us, 0.18 us after the model's hold, since INV1's 0.3/10 um pull-down discharges it slowly. The rail then reaches 0.9 vdd in 2.20 us against the model's 2.83 us, because INV3's PMOS must also carry GATE's pull-down current: the rail stands 0.73 V above N2 on average while it rises, against the extrapolated V_tp of 0.64 V, and rises at 0.99 V/us against the model's 0.81 V/us.
+
 Whole clamp
 -----------
 

@@ -124,7 +124,7 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 | driver_threshold | the driver with the shunt as its load, lag rising at 25 mV/us | vt_v |
 | detector_step | the detector alone on a rail step with a 1 ns edge | tau_us |
 | enable_gate | the enable gate alone, DET on the rail, EN held low through 1 kOhm and released | pull_na, settle_us |
-| model | command bench: the block runs below, shunt_iv and hbm, the model's fit and integration | model_peak_v, transistor_peak_v, error_pct, and the model's release and standby |
+| model | command bench: the block runs below, decks of the driver's own devices (INV1's NMOS and INV3's PMOS thresholds, INV2's pull-up and load), shunt_iv and hbm, the model's fit and integration | model_peak_v, transistor_peak_v, error_pct, and the model's hold, recovery, release and standby |
 | model_rail | a 100 mV, 1 ns ramp onto the unpowered clamp, for the model | rail_pf |
 | model_detector | the detector with its rail at vdd and DET at 0 V, then both ramped together, for the model | detector_kohm and its capacitance |
 
