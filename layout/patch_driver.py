@@ -23,6 +23,11 @@ FOLDED_BENDS = 5
 ACTIVE_Y = 54.0  # bottom edge of every active
 STRIP_PITCH = 0.83  # source and drain strips of the kit's MOS cells
 
+# INV1 hold, 2 um long, its gate centre and drain strip in from its left edge
+HOLD_LENGTH = 2.0
+HOLD_GATE = 1.34
+HOLD_DRAIN = 2.53
+
 # supply bands and cell
 BAND = 3.0
 CELL_WIDTH = 145.4
@@ -183,52 +188,58 @@ via(63.4, ACTIVE_Y + 1.0, "Metal2", "Metal5", cuts=2)
 drop(gate_sheet_right - 0.15, ACTIVE_Y + 0.3, "GATE")
 
 # single-finger PMOS on VDD
-# Sources run up to the VDD bar, and drains reach Metal2 through via columns.
+# Sources run up to the VDD bar.
 enable_p = 102.8
-inverter2_p = 104.93
-diode_p = 107.06
-hold_p = 109.19
-follow_p = 111.32
-for x, width in ((enable_p, 8.0), (inverter2_p, 1.0), (diode_p, 5.0), (hold_p, 1.0), (follow_p, 2.0)):
+diode_p = 104.93
+hold_p = 107.06
+follow_upper_p = 110.74
+follow_lower_p = 112.87
+for x, width in ((enable_p, 8.0), (diode_p, 5.0), (follow_upper_p, 2.0)):
     mos("pmosHV", width, x)
     box("Metal1", strip(x, 0) - 0.08, ACTIVE_Y + width, strip(x, 0) + 0.08, 64.6)
-    via_column(strip(x, 1), ACTIVE_Y, ACTIVE_Y + width)
 
 # disabled release
 gate_pad(gate(enable_p), enable_p + 1.75)
 gate_drop(enable_p + 1.6, "EN")
+via_column(strip(enable_p, 1), ACTIVE_Y, ACTIVE_Y + 8.0)
 drop(strip(enable_p, 1), ACTIVE_Y + 0.2, "N2")
-
-# INV2 PMOS, weak, so that the MIM wins during the zap edge
-gate_pad(gate(inverter2_p), inverter2_p + 1.75)
-gate_drop(inverter2_p + 1.6, "N1")
-drop(strip(inverter2_p, 1), ACTIVE_Y + 0.2, "N2")
 
 # INV1 diode PMOS, gate and drain on X1
 gate_pad(gate(diode_p), strip(diode_p, 1) + 0.08)
 box("Metal1", strip(diode_p, 1) - 0.08, ACTIVE_Y - 0.6, strip(diode_p, 1) + 0.08, ACTIVE_Y)
+via_column(strip(diode_p, 1), ACTIVE_Y, ACTIVE_Y + 5.0)
 drop(strip(diode_p, 1), ACTIVE_Y + 0.2, "X1")
 
-# INV1 hold, across the diode PMOS
-gate_pad(gate(hold_p), hold_p + 1.75)
-gate_drop(hold_p + 1.6, "N2")
-drop(strip(hold_p, 1), ACTIVE_Y + 0.2, "X1")
+# INV1 hold, 1 by 2 um, across the diode PMOS
+place(pcell("pmosHV", w="1u", l=f"{HOLD_LENGTH:g}u"), hold_p, ACTIVE_Y)
+box("Metal1", hold_p + 0.07, ACTIVE_Y + 1.0, hold_p + 0.23, 64.6)
+via_column(hold_p + HOLD_DRAIN, ACTIVE_Y, ACTIVE_Y + 1.0)
+drop(hold_p + HOLD_DRAIN, ACTIVE_Y + 0.2, "X1")
+gate_pad(hold_p + HOLD_GATE, hold_p + HOLD_GATE + 0.3)
+gate_drop(hold_p + HOLD_GATE, "N2")
 
-# detector follow
-gate_pad(gate(follow_p), follow_p + 1.75)
-gate_drop(follow_p + 1.6, "N1")
-drop(strip(follow_p, 1), ACTIVE_Y + 0.2, "DET")
+# detector follow, two PMOS in series
+# The upper one's source is on VDD and its drain, FOLLOW, is strapped across to the lower one's
+# source, whose drain is DET.
+mos("pmosHV", 2.0, follow_lower_p)
+gate_pad(gate(follow_upper_p), follow_upper_p + 1.75)
+gate_drop(follow_upper_p + 1.6, "N2")
+box("Metal1", strip(follow_upper_p, 1) - 0.08, ACTIVE_Y + 1.6, strip(follow_lower_p, 0) + 0.08, ACTIVE_Y + 2.0)
+via_column(strip(follow_lower_p, 1), ACTIVE_Y, ACTIVE_Y + 2.0)
+drop(strip(follow_lower_p, 1), ACTIVE_Y + 0.2, "DET")
+gate_pad(gate(follow_lower_p), follow_lower_p + 1.75)
+gate_drop(follow_lower_p + 1.6, "N1")
 
 # VDD bar over the PMOS, the well tie, and the way up to the band
-vdd_well_right = follow_p + 1.13
+vdd_well_right = follow_lower_p + 1.13
 box("Metal1", inverter3_p, 64.5, vdd_well_right, 65.7)
 place(pcell("ntap1", w=f"{vdd_well_right - inverter3_p:.2f}u", l="1u"), inverter3_p, 65.6)
-for x in range(68, 113, 4):
+for x in range(68, 115, 4):
     box("Metal1", x, 66.5, x + 1.0, VDD_BAND_Y + 0.1)
 box("NWell", 66.75, ACTIVE_Y - 0.62, vdd_well_right + 0.62, 67.22)
 
 # INV1 input PMOS in its own well on X1, with its tie above it
-input_p = 115.49
+input_p = 117.04
 mos("pmosHV", 5.0, input_p)
 via_column(strip(input_p, 0), ACTIVE_Y, ACTIVE_Y + 5.0)
 box("Metal1", strip(input_p, 0) - 0.08, ACTIVE_Y + 4.5, strip(input_p, 0) + 0.32, 60.5)
@@ -241,7 +252,7 @@ gate_pad(gate(input_p), input_p + 1.75)
 gate_drop(input_p + 1.6, "DET")
 
 # INV2 NMOS
-inverter2_n = 117.96
+inverter2_n = 119.51
 mos("nmosHV", 10.0, inverter2_n)
 box("Metal1", strip(inverter2_n, 0) - 0.08, 52.5, strip(inverter2_n, 0) + 0.08, ACTIVE_Y)
 via_column(strip(inverter2_n, 1), ACTIVE_Y, ACTIVE_Y + 10.0)
@@ -249,27 +260,19 @@ drop(strip(inverter2_n, 1), ACTIVE_Y + 0.2, "N2")
 gate_pad(gate(inverter2_n), inverter2_n + 1.75)
 gate_drop(inverter2_n + 1.6, "N1")
 
-# INV1 NMOS, 1 by 2 um, source on the left
-inverter1_n = 120.3
-place(pcell("nmosHV", w="1u", l="2u"), inverter1_n, ACTIVE_Y)
-box("Metal1", inverter1_n + 0.07, 52.5, inverter1_n + 0.23, ACTIVE_Y)
-via_column(inverter1_n + 2.53, ACTIVE_Y, ACTIVE_Y + 1.0)
-drop(inverter1_n + 2.53, ACTIVE_Y + 0.2, "N1")
-gate_pad(inverter1_n + 1.34, inverter1_n + 1.64)
-gate_drop(inverter1_n + 1.34, "DET")
-
-# N1 leak, 0.3 by 10 um, turned upright
-# The source is at the bottom, the drain at the top and the gate tab on the right, tied up to VDD.
-leak_n = 124.0
-place(pcell("nmosHV", w="0.3u", l="10u"), leak_n, ACTIVE_Y, rotation=1)
-box("Metal1", leak_n - 0.3, 52.5, leak_n, ACTIVE_Y + 0.23)
-box("Metal1", leak_n - 0.3, ACTIVE_Y + 10.4, leak_n + 0.02, ACTIVE_Y + 10.75)
-via(leak_n - 0.15, ACTIVE_Y + 10.55, "Metal1", "Metal2")
-drop(leak_n - 0.15, ACTIVE_Y + 10.55, "N1")
-box("GatPoly", leak_n + 0.18, 58.7, leak_n + 0.85, 59.3)
-box("Cont", leak_n + 0.45, 58.92, leak_n + 0.61, 59.08)
-box("Metal1", leak_n + 0.38, 58.82, leak_n + 1.0, 59.18)
-box("Metal1", leak_n + 0.6, 58.82, leak_n + 1.0, VDD_BAND_Y + 0.1)
+# INV1 NMOS, 0.3 by 10 um, turned upright
+# The source is at the bottom, the drain at the top and the gate tab on the right.
+inverter1_n = 122.91
+place(pcell("nmosHV", w="0.3u", l="10u"), inverter1_n, ACTIVE_Y, rotation=1)
+box("Metal1", inverter1_n - 0.3, 52.5, inverter1_n, ACTIVE_Y + 0.23)
+box("Metal1", inverter1_n - 0.3, ACTIVE_Y + 10.4, inverter1_n + 0.02, ACTIVE_Y + 10.75)
+via(inverter1_n - 0.15, ACTIVE_Y + 10.55, "Metal1", "Metal2")
+drop(inverter1_n - 0.15, ACTIVE_Y + 10.55, "N1")
+box("GatPoly", inverter1_n + 0.18, 58.7, inverter1_n + 0.85, 59.3)
+box("Cont", inverter1_n + 0.45, 58.92, inverter1_n + 0.61, 59.08)
+box("Metal1", inverter1_n + 0.38, 58.82, inverter1_n + 1.0, 59.18)
+via(inverter1_n + 0.8, 59.0, "Metal1", "Metal2")
+drop(inverter1_n + 0.8, 59.0, "DET")
 
 # detector reset follower, drain on VDD, source on SENSE
 sense_n = 125.6
