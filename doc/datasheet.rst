@@ -1,7 +1,7 @@
 PATCH power-rail ESD clamp
 ==========================
 
-PATCH is a 3.3 V power-rail ESD clamp macro for IHP SG13G2, built from sg13_hv devices only. It sits between VDD and VSS next to the supply pad of a battery-less sensor tag. An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small, and the shunt stays off. In standby the clamp draws about a nanowatt.
+PATCH is a 3.3 V power-rail ESD clamp macro for IHP SG13G2, built from sg13_hv devices only. It sits between VDD and VSS next to the supply pad of a battery-less sensor tag. An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small, and the shunt stays off. A zap can also land on a rail that a supply already holds at VDD, as on a tag in a reader's field, and the clamp holds that rail within 5.0 V too and lets it go once the zap has passed. In standby the clamp draws about a nanowatt.
 
 .. image:: zap.png
 
@@ -70,6 +70,15 @@ Operating conditions
      - high (long RC window)
 
 Slow transistors go with the short RC window, the worst case for the zap, and fast transistors with the long one, the worst case for a fast supply ramp and for leakage. The zap lands on an unpowered rail, so its rows take the corner's process, resistors, capacitors and temperature but no supply.
+
+Zap on a powered rail
+---------------------
+
+On a powered rail DET and N2 sit at the settled rail, so the lag that fires the driver on an unpowered rail is not there at first. Two paths fire the shunt instead. A differentiator from the rail answers the slope of a fast zap within the first nanosecond and drives GATE through a second 200 um PMOS. INV3's PMOS answers the level of a slower one, once the rail rises a PMOS threshold above N2, which follows the rail only through INV2's 240 kOhm resistor. While the shunt carries the zap, GATE stands above two NMOS thresholds and a reset device holds DET at 0 V, so INV1 holds the shunt on until about one detector RC after the zap current has gone. The rail then recovers as fast as INV2's resistor lets N2 follow it, and DET is tied to the rail meanwhile, so the shunt lets go once. EN low keeps the reset off, and the disabled clamp lets go within 200 ns as before.
+
+With the 2 kV source switched onto a rail held at VDD through 100 Ohm, the rail peaks within the first nanosecond, at 4.44 V at slow_cold to 4.78 V at fast_hot, shows no maxima after the current peak, and is back within 1 % of VDD 2.95 us (slow_hot) to 7.94 us (fast_cold) after the zap (hbm_powered bench on the drawn cells, each corner). Lower levels were run on scratch copies of the schematic only. From 200 V to 2 kV the rail peaked at 4.24 to 4.89 V over the five corners, highest at 700 V at slow_cold, where the zap is too small to set the hold and INV3 regulates the rail a threshold above N2 instead. The hbm_powered bench is not a latch-up test, because ngspice has no parasitic thyristor.
+
+A negative zap of 2 kV takes a powered rail to -3.71 V at tt, -3.75 V at slow_cold and -3.69 V at fast_hot. The supply's recovery after it is itself a fast edge, so the clamp fires as on a fast power-up and holds the rail near 0.9 V until its hold ends. The rail is back within 1 % of VDD 4.3 us (slow_cold), 5.9 us (tt) and 7.9 us (fast_hot) after the zap (hbm_powered bench at zap_v = -2000 on the drawn cells, signoff sim). This is a brown-out of the tag, which must tolerate it.
 
 Results
 -------
@@ -355,5 +364,6 @@ Known limits
 
 - ngspice models channel conduction only, with no snapback or breakdown. Every figure describes the shunt as a gate-driven channel, and the parasitic bipolar action of a real NMOS under a zap is not simulated.
 - The clamp is specified for a 2 kV zap. At 4 kV the rail passes 5.0 V at tt and at the slow corners, in the model and the transistors alike (sweep document).
-- A supply that rises in nanoseconds through a low impedance fires the clamp, and the rail bounces for 1.6 to 6.5 us before it settles (window_release).
+- A supply that rises in nanoseconds through a low impedance fires the clamp, which holds the rail near 0.9 V and lets it go once, within the window_release figure in the results.
+- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail while it lasts, and the rail creeps up as N2 follows it. The highest rail seen on the scratch runs was 4.89 V, at 700 V and slow_cold.
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap (hbm_powerdown).
