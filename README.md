@@ -1,8 +1,8 @@
 # PATCH
 
-PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, stays off on supply ramps and steps, and draws about a nanowatt in standby. Every device is sg13_hv. The datasheet for integrators is `doc/datasheet.rst`.
+PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. Every device is sg13_hv. The datasheet for integrators is `doc/datasheet.rst`.
 
-An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
+An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. On a powered rail a differentiator answers the slope of a zap and INV3 its level, a reset holds DET low while the zap current flows, and the shunt is let go once, about one detector RC after the current has gone. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
 
 ```
   VDD ───┬──────────────┬─────────────────────┬────────────────┐
@@ -34,7 +34,7 @@ Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/patch_clamp.sp
 |---|---|---|
 | RC detector | patch_detector | 876 kOhm of rhigh from VDD to DET and 1.5 pF of MIM to VSS |
 | Enable gate | patch_enable | S_EN from VDD to DET, a DET-gated keeper that lifts EN in a zap, an NMOS that catches EN below VSS, 1 pF of MIM from EN to VDD, and a pull-up of 250 long hv PMOS in series with a latch that takes a released EN to the rail |
-| Driver | patch_driver | INV1 with a two-threshold lag pull-up, INV2 with a folded 240 kOhm rhigh pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, and 14 kOhm of rppd from GATE to VSS |
+| Driver | patch_driver | INV1 with a two-threshold lag pull-up and a hold that bypasses its diode once N2 is low, INV2 with only a folded 240 kOhm rhigh pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, 14 kOhm of rppd from GATE to VSS, a 4 ns differentiator from VDD that drives a second 200 um PMOS onto GATE, an EN-gated reset that holds DET low while GATE stands above two NMOS thresholds, and two PMOS that tie DET to the rail at the end of a hold |
 | Shunt | patch_shunt | 40 fingers of 62.5 um at L = 0.45 um in one row |
 
 The shunt's fingers are separate instances named XF1 to XF40, so the benches read each finger's current by name. The design and its failures are described in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`, and the runs at the crossings of the corner ranges in `doc/crossings.rst`.
