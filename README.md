@@ -130,7 +130,10 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 
 ## Known limits
 
-- A supply that rises in nanoseconds through a low impedance makes the clamp fire, and the rail bounces for 1.6 to 6.5 us before it settles.
+- A supply that rises in nanoseconds through a low impedance makes the clamp fire. It holds the rail near 0.9 V and lets it go once, after up to the window_release figure above.
+- A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap (datasheet).
+- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. The highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic.
+- The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
 - EN edges are hard for the simulator. Every bench runs with KLU and a truncation error tolerance of 1, without which enable_toggle stopped at EN's rising edge at some corners once the cells were extracted. It runs at the five corners and the five crossings of their ranges.
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap.
 - The supply buses are the clamp's pins and carry only the other cells' currents, so the supply should be joined to them at the shunt's end or along their length.
