@@ -173,7 +173,7 @@ Magic gives each resistor body a node of its own, with the body's capacitance to
 Crossings
 ---------
 
-Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the design before the enable gate was drawn every row and budget held there except entry_pull and enable_hold, whose bench stopped at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). On the present design, with the detector, the enable gate and the driver extracted and every bench at a truncation error tolerance of 1, every row and budget holds at all five crossings (make crossings, 40 runs, 196.65 s of wall time). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), the longest window release, 5.89 us (window bench), and the slowest disabled release, 136.7 ns (disable bench). slow_hot_long gives the slowest enable_settle, 574 us.
+Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the design before the enable gate was drawn every row and budget held there except entry_pull and enable_hold, whose bench stopped at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). On the present design, with the detector, the enable gate and the driver extracted and every bench at a truncation error tolerance of 1, every row and budget holds at all five crossings (make crossings, 40 runs, 196.65 s of wall time). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), the longest window release, 5.89 us (window bench), and the slowest disabled release, 136.7 ns (disable bench). slow_hot_long gives the slowest enable_settle, 574 us. With the driver that holds a powered rail, and the powered zap, the negative zap and the ripple added to the benches, every row and budget again holds at all five crossings (make crossings, 55 runs, 619 s of wall time). fast_hot_low gives the lowest V_T, 1.150 V, the slowest disabled release, 139 ns, and the longest powered release, 6.59 us. fast_hot_short gives the highest powered peak, 4.82 V, and the shortest window, 3,218 ns.
 
 Model with the coupled gate through the whole zap
 -------------------------------------------------
