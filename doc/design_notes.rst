@@ -173,7 +173,7 @@ Magic gives each resistor body a node of its own, with the body's capacitance to
 Crossings
 ---------
 
-Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the design before the enable gate was drawn every row and budget held there except entry_pull and enable_hold, whose bench stopped at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). On the present design, with the detector, the enable gate and the driver extracted and every bench at a truncation error tolerance of 1, every row and budget holds at all five crossings (make crossings, 40 runs, 196.65 s of wall time). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), the longest window release, 5.89 us (window bench), and the slowest disabled release, 136.7 ns (disable bench). slow_hot_long gives the slowest enable_settle, 574 us.
+Each block's shortest bench was run at the five crossings that the corners skip (``make crossings``, recorded in the crossings document). On the first cut every row held there except disable_release, which missed as at the five corners. On the design before the enable gate was drawn every row and budget held there except entry_pull and enable_hold, whose bench stopped at the first point of EN's rising edge at fast_hot_low, fast_hot_short and slow_hot_long (see "EN edges stopped the simulator"). On the present design, with the detector, the enable gate and the driver extracted and every bench at a truncation error tolerance of 1, every row and budget holds at all five crossings (make crossings, 40 runs, 196.65 s of wall time). fast_hot_low gives the lowest V_T, 1.142 V against the budget's 1.1 V (driver_threshold bench), the longest window release, 5.89 us (window bench), and the slowest disabled release, 136.7 ns (disable bench). slow_hot_long gives the slowest enable_settle, 574 us. With the driver that holds a powered rail, and the powered zap, the negative zap and the ripple added to the benches, every row and budget again holds at all five crossings (make crossings, 55 runs, 619 s of wall time). fast_hot_low gives the lowest V_T, 1.150 V, the slowest disabled release, 139 ns, and the longest powered release, 6.59 us. fast_hot_short gives the highest powered peak, 4.82 V, and the shortest window, 3,218 ns.
 
 Model with the coupled gate through the whole zap
 -------------------------------------------------
@@ -184,6 +184,52 @@ Detector deck voided by its slope measure
 -----------------------------------------
 
 The model's first detector deck took the slope of its ramp with ngspice's deriv measure, which ngspice 45 does not support ("function 'deriv' currently not supported"). The failed measure voided the run, and the model bench stopped with that message (signoff sim, model bench, tt). The deck now takes the slope from the ramp's voltage at two times.
+
+Model release without the recovery
+----------------------------------
+
+The model's release was the detector's hold alone, R C ln(V_hold / (V_hold - V_th)), which gave 1.99 us at tt against the window bench's 4.37 us (signoff sim, model and window benches, tt). Since INV2 lost its PMOS, N2 rises only through the 240 kOhm pull-up once the hold ends, and INV3's PMOS keeps the shunt on while the rail stands a threshold above N2, so the rail follows N2 up from the held level. The model now adds that recovery: N2 first charges to a threshold below the held rail, R2 C2 ln(V_hold / V_tp), and the rail then rises to 0.9 vdd at V_tp / (R2 C2). R2, C2 and V_tp come from decks of the driver's own rhigh, MIM and INV3 PMOS at the bench's corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R2 C2
+     - V_tp
+     - Hold
+     - Recovery
+     - Model release
+     - Window bench
+   * - tt
+     - 259.4 kOhm, 3.05 pF
+     - 0.641 V
+     - 1.99 us
+     - 2.83 us
+     - 4.82 us
+     - 4.37 us
+   * - slow_cold
+     - 207.0 kOhm, 2.75 pF
+     - 0.726 V
+     - 1.62 us
+     - 1.53 us
+     - 3.14 us
+     - 2.93 us
+   * - slow_hot
+     - 176.1 kOhm, 2.75 pF
+     - 0.650 V
+     - 1.02 us
+     - 1.49 us
+     - 2.51 us
+     - 2.50 us
+   * - fast_hot
+     - 293.4 kOhm, 3.36 pF
+     - 0.537 V
+     - 2.03 us
+     - 4.85 us
+     - 6.88 us
+     - 6.23 us
+
+The model is 0.3 to 10.5 % long (signoff sim, model and window benches on the schematic at each corner). A copy of the window deck at tt that wrote N1, N2 and GATE out shows why. N1 falls through half the held rail at 2.17 us, 0.18 us after the model's hold, since INV1's 0.3/10 um pull-down discharges it slowly. The rail then reaches 0.9 vdd in 2.20 us against the model's 2.83 us, because INV3's PMOS must also carry GATE's pull-down current: the rail stands 0.73 V above N2 on average while it rises, against the extrapolated V_tp of 0.64 V, and rises at 0.99 V/us against the model's 0.81 V/us.
 
 Whole clamp
 -----------
@@ -196,3 +242,27 @@ Fault builds collided in the kit's PCells
 -----------------------------------------
 
 One whole run failed fault_quarter_shunt because its build stopped in KLayout with ``No such file or directory: '/tmp/via_stack_code_pre.py'`` (CI on a clean clone, signoff run signoff/patch.toml). signoff builds the three circuit faults side by side, and every layout script now places the kit's via stacks. The kit's PCell library writes each preprocessed PCell to a fixed name in the temporary folder and deletes it after loading, so two KLayout runs at once can delete each other's file. Two earlier whole runs had passed. The Makefile now runs every KLayout script under one lock file, so the runs take turns. The drawing itself is unchanged.
+
+A zap on a powered rail
+-----------------------
+
+The specification's 2 kV source switched onto the drawn clamp while a supply held it at vdd through 100 Ohm peaked at 5.44 V at fast_hot to 5.77 V at slow_cold, and rang with about 14 ns between rail maxima until the shunt let go near 0.6 us (hbm_powered bench, all five corners). The reading behind the third revision of the plan held on our own runs. INV1's pull-down is gated by DET, which starts at the rail, so it holds N1 low, and only the Miller capacitor and INV3's PMOS, whose gate the INV2 MIM holds at the settled rail, lift GATE. Half a nanosecond into the zap the rail has risen by 1.3 V at fast_hot, with only 0.1 A flowing, and GATE stands at 0.92 V. Seven attempts were made on the schematic, each judged on a scratch copy of the powered zap that starts from a settled operating point (25 s a run), and on the window, ramp and disable benches at the corners named.
+
+1. A differentiator from the rail (0.4 pF and 8 kOhm) drove a 40 um NMOS on N2 and a 10 um NMOS on DET, and a 2 um PMOS gated by N1 tied DET to the rail. The differentiator reached only 1.08 V at tt, so the NMOS on N2 barely moved the 3 pF of the INV2 MIM, while the PMOS on DET carried DET up with the rail. The rail reached 19.9 V at tt.
+2. A 30 um PMOS gated by DET with an NMOS follower fed N1 once the lag passed one PMOS threshold, and an NMOS on DET, gated from GATE through a diode, held DET low while the zap current flowed. The hold now set and let go once, and the rail peaked at 4.75 V at tt and 4.95 V at fast_hot, but the diode in the reset's source left DET at 0.5 to 0.6 V, so the hold lasted over 3 us. A follower from GATE in place of the diode sets the reset's threshold at two NMOS thresholds with no floor on DET, and the hold then let go after 2 to 3 us. The peak still came within the first nanosecond, 4.98 V at fast_hot, because the lag is only about 1 V and a PMOS gated by it gives some microamperes a micrometre. A 7.9 pF Miller capacitor gave 5.00 V and a 400 um INV3 PMOS 4.95 V at fast_hot, neither enough.
+3. The differentiator instead pulls down the gate of a second 200 um PMOS from VDD to GATE, whose gate node carries nothing else, so the rail's full height drives it within some hundred picoseconds. The lag-driven PMOS and its follower were removed. The peak fell to 4.80 V at fast_hot and 4.45 V at slow_cold, but the window bench let go after 330 to 560 ns. A 10 ns power-up through 100 Ohm rises at only 0.3 V/ns, the Miller capacitor catches the rail at 1.0 V, and neither the differentiator (0.49 V at slow_cold) nor INV1's two thresholds set the hold.
+4. A 5 um PMOS gated by N2 shorted INV1's diode, so a low N2 sets N1 at any rail. The window grew to 1.3 to 2.8 us with a single release, but the ramp bench drew 3.5 mA at fast_hot. Below 0.8 V on the ramp N2 trails the rail by 0.3 V and DET by 0.4 V, and the subthreshold currents of the new PMOS, INV1's input PMOS and a 40 um INV2 NMOS closed a loop that pulled N2 down.
+5. The N2-gated PMOS is now 1 um, INV2's NMOS is back at 10 um, and a 0.3/10 um NMOS gated by VDD drains N1's leakage. The ramp bench gives 0.018 uA at fast_hot again, and every row held at the five corners on the schematic.
+
+A review of the fifth attempt's schematic against R19 to R21 found that smaller zaps on a powered rail went unclamped. In idle N1 is low, so the detector follow tied DET to the rail within nanoseconds, INV1's lag could no longer fire, and INV2's PMOS tied N2 to the rail as well. Only the kick could fire, and a 200 V zap rises too slowly for it. The rail reached 10.27 V at tt, 9.51 V at slow_cold and 9.92 V at fast_hot at 200 V, and over 12 V at 500 V and 1 kV at tt, while the 2 kV zap held (scratch copy of the powered zap at each level, schematic). The driver before the change reached 5.27 V at 200 V at tt.
+
+6. INV2 lost its PMOS, so N2 follows the rail only through its 240 kOhm resistor and holds the settled rail through a zap. INV3's PMOS then turns on once the rail rises a PMOS threshold above N2, whatever the zap's slope. The detector follow gained a PMOS gated by N2 in series, so it acts only at the end of a hold and DET keeps its RC in standby. At 200 V to 2 kV the rail now peaks at 4.24 to 4.89 V over the five corners, worst at 700 V at slow_cold, where the shunt regulates the rail a threshold above N2 rather than setting the hold, and N2 creeps up with it (scratch copy of the powered zap at 200, 300, 500, 700, 1000, 1500 and 2000 V). Without INV2's PMOS the release is paced by the resistor, so it takes longer.
+
+7. The sixth attempt failed driver_threshold, which read the lag at DET. Adding the new parts one at a time to the earlier driver found the first cause. The detector reset pulls DET down once GATE passes two NMOS thresholds, so DET no longer shows the lag that tripped the chain, and the earlier driver with the reset alone read 2.08 V at tt against 1.38 V without it. The bench now reads the lag at its source. The sixth attempt then read 1.79 to 2.04 V, and 1.35 to 1.71 V with its INV1 pull-down back at 0.3/10 um, because the N1 leak device adds to that pull-down. The N1 leak device is gone, and the INV1 hold is 1/2 um in place of 1/0.45 um, which breaks the ramp's loop instead. V_T is 1.22 to 1.49 V, and the ramp bench gives 0.030 uA at fast_hot (driver_threshold and ramp benches on the schematic, all five corners).
+
+The driver of the seventh attempt is the present one. A 2 kV zap on the powered rail peaks at 4.45 to 4.80 V within the first nanosecond, slow_cold best and fast_hot worst, with no rail maxima after the current peak, and lets go once, 2.9 to 7.8 us after the zap, fast_cold longest (hbm_powered bench on the schematic, all five corners). The window bench gives a single release after 2.50 to 6.96 us, and disable_release 93 to 136 ns. The kick stays below 0.14 V on a 400 mV step with 10 ns edges and below 0.1 V on a 300 mV ripple at 13.56 MHz, which draws 0.2 uA of shunt current at fast_hot (ripple bench). The release is paced by INV2's resistor rather than by the detector, so it is longer than before and depends little on the detector's RC.
+
+Detector-resistor fault no longer caught
+----------------------------------------
+
+With the detector resistor cut to a tenth, the present driver still holds the shunt on for 1.26 us at slow_cold and 1.41 us at slow_hot after a 10 ns power-up, against 2.93 and 2.50 us uncut (window bench on a scratch copy, schematic). Once DET passes INV1's threshold, the rail recovers only as fast as INV2's resistor lets N2 follow it, so the window no longer falls below 450 ns, and fault_detector_resistor fails no row of signoff/patch.toml. The same cut on the scratch copy met every row of the hbm, hbm_powered, disable, ripple and step benches at the corners run. The fault stays planted, and signoff/pending lists it as a miss. The cut is still caught in the detector's own configuration, by detector_tau (fault_detector_resistor_tau). The driver was not made weaker to catch it.

@@ -1,8 +1,8 @@
 # PATCH
 
-PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, stays off on supply ramps and steps, and draws about a nanowatt in standby. Every device is sg13_hv. The datasheet for integrators is `doc/datasheet.rst`.
+PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. Every device is sg13_hv. The datasheet for integrators is `doc/datasheet.rst`.
 
-An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
+An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. On a powered rail a differentiator answers the slope of a zap and INV3 its level, a reset holds DET low while the zap current flows, and the shunt is let go once, about one detector RC after the current has gone. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
 
 ```
   VDD ───┬──────────────┬─────────────────────┬────────────────┐
@@ -34,7 +34,7 @@ Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/patch_clamp.sp
 |---|---|---|
 | RC detector | patch_detector | 876 kOhm of rhigh from VDD to DET and 1.5 pF of MIM to VSS |
 | Enable gate | patch_enable | S_EN from VDD to DET, a DET-gated keeper that lifts EN in a zap, an NMOS that catches EN below VSS, 1 pF of MIM from EN to VDD, and a pull-up of 250 long hv PMOS in series with a latch that takes a released EN to the rail |
-| Driver | patch_driver | INV1 with a two-threshold lag pull-up, INV2 with a folded 240 kOhm rhigh pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, and 14 kOhm of rppd from GATE to VSS |
+| Driver | patch_driver | INV1 with a two-threshold lag pull-up and a hold that bypasses its diode once N2 is low, INV2 with only a folded 240 kOhm rhigh pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, 14 kOhm of rppd from GATE to VSS, a 4 ns differentiator from VDD that drives a second 200 um PMOS onto GATE, an EN-gated reset that holds DET low while GATE stands above two NMOS thresholds, and two PMOS that tie DET to the rail at the end of a hold |
 | Shunt | patch_shunt | 40 fingers of 62.5 um at L = 0.45 um in one row |
 
 The shunt's fingers are separate instances named XF1 to XF40, so the benches read each finger's current by name. The design and its failures are described in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`, and the runs at the crossings of the corner ranges in `doc/crossings.rst`.
@@ -124,13 +124,16 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 | driver_threshold | the driver with the shunt as its load, lag rising at 25 mV/us | vt_v |
 | detector_step | the detector alone on a rail step with a 1 ns edge | tau_us |
 | enable_gate | the enable gate alone, DET on the rail, EN held low through 1 kOhm and released | pull_na, settle_us |
-| model | command bench: the block runs below, shunt_iv and hbm, the model's fit and integration | model_peak_v, transistor_peak_v, error_pct, and the model's release and standby |
+| model | command bench: the block runs below, decks of the driver's own devices (INV1's NMOS and INV3's PMOS thresholds, INV2's pull-up and load), shunt_iv and hbm, the model's fit and integration | model_peak_v, transistor_peak_v, error_pct, and the model's hold, recovery, release and standby |
 | model_rail | a 100 mV, 1 ns ramp onto the unpowered clamp, for the model | rail_pf |
 | model_detector | the detector with its rail at vdd and DET at 0 V, then both ramped together, for the model | detector_kohm and its capacitance |
 
 ## Known limits
 
-- A supply that rises in nanoseconds through a low impedance makes the clamp fire, and the rail bounces for 1.6 to 6.5 us before it settles.
+- A supply that rises in nanoseconds through a low impedance makes the clamp fire. It holds the rail near 0.9 V and lets it go once, after up to the window_release figure above.
+- A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap (datasheet).
+- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. The highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic.
+- The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
 - EN edges are hard for the simulator. Every bench runs with KLU and a truncation error tolerance of 1, without which enable_toggle stopped at EN's rising edge at some corners once the cells were extracted. It runs at the five corners and the five crossings of their ranges.
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap.
 - The supply buses are the clamp's pins and carry only the other cells' currents, so the supply should be joined to them at the shunt's end or along their length.
