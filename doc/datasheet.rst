@@ -83,7 +83,7 @@ A negative zap of 2 kV takes a powered rail to -3.71 V at tt, -3.75 V at slow_co
 Results
 -------
 
-Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs, which ended SIGNOFF PASS on all six configurations in 685 s. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row. Each figure is given in the unit of its row's limit.
+Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs in 742 s. Five configurations ended SIGNOFF PASS. signoff/patch.toml ended SIGNOFF OPEN, because its planted fault fault_detector_resistor is no longer caught and is listed as open, while every one of its rows was met. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row. Each figure is given in the unit of its row's limit.
 
 .. results table, written by make results (plots/results.py) from the last whole run
 
@@ -109,10 +109,10 @@ Every row of the six sign-off configurations is shown at each corner where it is
    * - hbm_peak
      - at most 5 V
      - 3.08
-     - 3.287
+     - 3.28
      - 3.47
-     - 2.785
-     - 2.973
+     - 2.78
+     - 2.97
      - extracted
    * - hbm_stability
      - at most 2
@@ -123,40 +123,40 @@ Every row of the six sign-off configurations is shown at each corner where it is
      - 0
      - extracted
    * - hbm_window
-     - at least 450 ns
-     - 2818
-     - 1261
-     - 1435
-     - 5238
-     - 5937
+     - at least 0.45 us
+     - 4.44
+     - 3
+     - 2.55
+     - 7.05
+     - 6.29
      - extracted
    * - ramp_current
-     - at most 100 uA
-     - 0.0002005
-     - 3.058e-06
-     - 0.0006883
-     - 0.0001892
-     - 0.01829
+     - at most 100,000 nA
+     - 0.201
+     - 0.00306
+     - 0.689
+     - 0.192
+     - 19.1
      - extracted
    * - step_recovery
-     - at most 1 uA
-     - 0.0002035
-     - 3.123e-06
-     - 0.0006951
-     - 0.0001929
-     - 0.01843
+     - at most 1,000 nA
+     - 0.203
+     - 0.00312
+     - 0.695
+     - 0.193
+     - 18.4
      - extracted
    * - standby_current
-     - at most 1000 nA
+     - at most 1,000 nA
      - 
      - 
      - 
      - 
-     - 19.85
+     - 22
      - extracted
    * - standby_power
      - at most 66 nW
-     - 0.3056
+     - 0.389
      - 
      - 
      - 
@@ -164,7 +164,7 @@ Every row of the six sign-off configurations is shown at each corner where it is
      - extracted
    * - standby_power_stretch (stretch)
      - at most 10 nW
-     - 0.3056
+     - 0.389
      - 
      - 
      - 
@@ -172,15 +172,15 @@ Every row of the six sign-off configurations is shown at each corner where it is
      - extracted
    * - finger_balance
      - at most 20 %
-     - 0.09693
-     - 0.07849
-     - 0.09679
-     - 0.09879
+     - 0.0969
+     - 0.0785
+     - 0.0968
+     - 0.0988
      - 0.12
      - extracted
    * - finger_balance_mismatch
      - at most 20 %
-     - 1.796
+     - 1.5
      - 
      - 
      - 
@@ -188,115 +188,155 @@ Every row of the six sign-off configurations is shown at each corner where it is
      - extracted
    * - model_agreement
      - at most 10 %
-     - 0.189
-     - 0.2505
-     - 0.2753
-     - 0.1519
-     - 0.1612
+     - 0.117
+     - 0.182
+     - 0.197
+     - 0.0852
+     - 0.09
      - model
    * - disable_release
      - at most 200 ns
-     - 110.2
-     - 92.42
-     - 103.1
-     - 118.7
-     - 133.1
+     - 112
+     - 94
+     - 105
+     - 121
+     - 136
      - extracted
    * - disable_pull
      - at most 20 nA
-     - 12.22
-     - 9.886
-     - 7.918
-     - 17.31
-     - 13.89
+     - 12.2
+     - 9.89
+     - 7.92
+     - 17.3
+     - 13.9
      - extracted
    * - hbm_powerdown
      - at most 5 V
-     - 3.082
-     - 3.289
-     - 3.472
-     - 2.787
-     - 2.975
+     - 3.08
+     - 3.29
+     - 3.47
+     - 2.79
+     - 2.97
      - extracted
    * - enable_settle
-     - at most 1000 us
-     - 360.1
-     - 469.8
-     - 534.3
-     - 255.8
-     - 293.1
+     - at most 1,000 us
+     - 362
+     - 473
+     - 538
+     - 257
+     - 295
      - extracted
    * - entry_pull
      - at most 20 nA
-     - 12.22
-     - 9.886
-     - 7.918
-     - 17.31
-     - 13.89
+     - 12.2
+     - 9.89
+     - 7.92
+     - 17.3
+     - 13.9
      - extracted
    * - enable_hold
      - at least 0.9
-     - 0.9999
-     - 0.9999
      - 1
-     - 0.9999
-     - 0.9999
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+   * - hbm_powered
+     - at most 5 V
+     - 4.6
+     - 4.44
+     - 4.46
+     - 4.76
+     - 4.78
+     - extracted
+   * - ripple_current
+     - at most 1,000 nA
+     - 2.08
+     - 0.0278
+     - 5.69
+     - 2.45
+     - 196
+     - extracted
+   * - hbm_powered_stability
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - hbm_powered_release
+     - at most 10 us
+     - 5.04
+     - 3.38
+     - 2.95
+     - 7.94
+     - 7.3
+     - extracted
+   * - hbm_negative
+     - at least -5 V
+     - -3.89
+     - -3.92
+     - -3.96
+     - -3.8
+     - -3.88
      - extracted
    * - window_release
      - at most 10 us
-     - 3.316
-     - 1.605
-     - 1.751
-     - 5.901
-     - 6.462
+     - 4.44
+     - 3
+     - 2.55
+     - 7.05
+     - 6.29
      - extracted
    * - model_peak
      - at most 5 V
-     - 3.074
-     - 3.279
+     - 3.07
+     - 3.28
      - 3.46
-     - 2.781
-     - 2.968
+     - 2.78
+     - 2.97
      - model
    * - shunt_rail_1a2 (patch_shunt)
      - at most 3.5 V
-     - 3.065
-     - 3.269
+     - 3.07
+     - 3.27
      - 3.45
-     - 2.773
+     - 2.77
      - 2.96
      - extracted
    * - detector_tau (patch_detector)
      - at least 0.66 and at most 3 us
-     - 1.336
-     - 0.9609
-     - 0.8178
+     - 1.34
+     - 0.961
+     - 0.818
      - 1.95
-     - 1.659
+     - 1.66
      - extracted
    * - driver_threshold (patch_driver)
      - at least 1.1 and at most 1.6 V
-     - 1.379
-     - 1.462
-     - 1.328
-     - 1.38
-     - 1.226
+     - 1.41
+     - 1.49
+     - 1.35
+     - 1.41
+     - 1.22
      - extracted
    * - enable_gate_settle (patch_enable)
-     - at most 1000 us
-     - 357.8
+     - at most 1,000 us
+     - 358
      - 467
      - 531
-     - 254.1
-     - 291.3
+     - 254
+     - 291
      - extracted
    * - clamp_window (patch_clamp)
-     - at least 450 ns
-     - 2831
-     - 1264
-     - 1434
-     - 5259
-     - 5963
+     - at least 0.45 us
+     - 4.45
+     - 3.01
+     - 2.56
+     - 7.07
+     - 6.3
      - extracted
 
 .. end of results table
@@ -337,8 +377,8 @@ The four cells sit in one row between a VSS bus along the bottom edge and a VDD 
      - 2.4
      - on the bus
    * - patch_driver
-     - 111.80 by 71.00
-     - 7,938
+     - 145.40 by 71.00
+     - 10,323
      - on the bus
      - on the bus
    * - patch_enable
@@ -352,8 +392,8 @@ The four cells sit in one row between a VSS bus along the bottom edge and a VDD 
      - 7.0
      - on the bus
    * - patch_clamp
-     - 355.35 by 95.00
-     - 33,758
+     - 388.95 by 95.00
+     - 36,950
      -
      -
 

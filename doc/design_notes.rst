@@ -262,6 +262,8 @@ A review of the fifth attempt's schematic against R19 to R21 found that smaller 
 
 The driver of the seventh attempt is the present one. A 2 kV zap on the powered rail peaks at 4.45 to 4.80 V within the first nanosecond, slow_cold best and fast_hot worst, with no rail maxima after the current peak, and lets go once, 2.9 to 7.8 us after the zap, fast_cold longest (hbm_powered bench on the schematic, all five corners). The window bench gives a single release after 2.50 to 6.96 us, and disable_release 93 to 136 ns. The kick stays below 0.14 V on a 400 mV step with 10 ns edges and below 0.1 V on a 300 mV ripple at 13.56 MHz, which draws 0.2 uA of shunt current at fast_hot (ripple bench). The release is paced by INV2's resistor rather than by the detector, so it is longer than before and depends little on the detector's RC.
 
+The planted fault fault_powered_hold leaves out the detector reset. With it the rail passes 5.0 V at slow_cold and slow_hot, 5.11 and 5.14 V, while the stability and release rows still hold (hbm_powered bench on a scratch copy with the fault, drawn cells). Leaving out the INV1 hold instead failed no powered row. The powered releases came 0.4 to 0.8 us later, at most 8.77 us at fast_cold, and the window at fast_cold fell from 7.05 to 3.95 us (same bench and the window bench on such a copy), so that device lengthens the hold but does not make it.
+
 Detector-resistor fault no longer caught
 ----------------------------------------
 

@@ -10,9 +10,10 @@ XP1D X1 X1 VDD VDD sg13_hv_pmos w=5u l=0.45u
 XP1 N1 DET X1 X1 sg13_hv_pmos w=5u l=0.45u
 
 * INV1 hold
-* Once N2 is low this device shorts the diode above, so N1 stays at the rail while DET is low,
-* even when the fired shunt holds the rail near 0.9 V, below the two thresholds. This is what
-* holds the shunt on after a fast power-up and on a powered rail. On a supply ramp N2 trails
+* Once N2 is low this device shorts the diode above, so N1 is driven to the rail while DET is
+* low, even when the fired shunt holds the rail near 0.9 V, below the two thresholds. Without
+* it N1 is only left floating high, and the window after a fast power-up at fast_cold falls
+* from about 7 us to about 4 us. On a supply ramp N2 trails
 * the rail by about 0.3 V, and the subthreshold current of a 1/0.45 um device here, of INV1's
 * input PMOS and of INV2's NMOS closed a loop that fired the shunt at fast_hot. 1/2 um breaks
 * that loop and still sets N1 within tens of nanoseconds at 0.9 V.

@@ -48,10 +48,10 @@ Each block is drawn by a short KLayout script in `layout/` that places the kit's
 | Cell | Size | Area | Wiring | DRC | LVS |
 |---|---|---|---|---|---|
 | patch_shunt | 102.09 um by 49.15 um | 5,018 um² | 2,142 fF | no violation | 40 devices and 3 ports match |
-| patch_driver | 111.80 um by 71.00 um | 7,938 um² | 200 fF | no violation | match |
+| patch_driver | 145.40 um by 71.00 um | 10,323 um² | 323 fF | no violation | match |
 | patch_enable | 82.46 um by 50.85 um | 4,193 um² | 279 fF | no violation | 259 devices and 4 ports match |
 | patch_detector | 41.00 um by 44.60 um | 1,829 um² | 55 fF | no violation | match |
-| patch_clamp | 355.35 um by 95.00 um | 33,758 um² | 2,765 fF | no violation | match |
+| patch_clamp | 388.95 um by 95.00 um | 36,950 um² | 2,889 fF | no violation | match |
 
 Areas and wiring are the figures of each cell's own configuration in the CI run below. The shunt's drain and source bus is 65.6 mOhm at 27 C as the whole shunt sees it, and the fingers k and 41 − k see the same bus, so the drawn shunt balances to 0.12 % at the HBM peak. The top's straps are at most 14.1 mOhm at 27 C by the top script's calculation, and the shunt's own strap, the only one that carries the zap, is 2.4 mOhm. The datasheet gives each strap.
 
@@ -59,49 +59,55 @@ Areas and wiring are the figures of each cell's own configuration in the CI run 
 
 ## Results
 
-All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs and ended SIGNOFF PASS on all six configurations in 685 s. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
+All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs in 742 s. Five configurations ended SIGNOFF PASS, and signoff/patch.toml ended SIGNOFF OPEN on one open fault (below), with every row met. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | hbm_typical, peak rail of the 2 kV zap | at most 5.0 V | 3.08 V | tt | extracted |
 | hbm_peak, the same at every corner | at most 5.0 V | 3.47 V | slow_hot | extracted |
 | hbm_stability, rail maxima after the current peak | at most 2 | 0 | every corner | extracted |
-| hbm_window, shunt on-time after a 10 ns edge | at least 450 ns | 1,261 ns | slow_cold | extracted |
-| ramp_current, 10 us ramp to 3.6 V | at most 100 uA | 0.018 uA | fast_hot | extracted |
+| hbm_window, shunt on-time after a 10 ns edge | at least 450 ns | 2,549 ns | slow_hot | extracted |
+| ramp_current, 10 us ramp to 3.6 V | at most 100 uA | 0.019 uA | fast_hot | extracted |
 | step_recovery, 400 mV step at 3.3 V | at most 1 uA | 0.018 uA | fast_hot | extracted |
-| standby_current, 3.6 V, 70 C, fast | at most 1,000 nA | 19.9 nA | fast_hot | extracted |
-| standby_power, 3.3 V, 27 C, typical | at most 66 nW | 0.31 nW | tt | extracted |
-| standby_power_stretch | at most 10 nW | 0.31 nW | tt | extracted |
+| standby_current, 3.6 V, 70 C, fast | at most 1,000 nA | 22.0 nA | fast_hot | extracted |
+| standby_power, 3.3 V, 27 C, typical | at most 66 nW | 0.39 nW | tt | extracted |
+| standby_power_stretch | at most 10 nW | 0.39 nW | tt | extracted |
 | finger_balance, at the HBM peak | at most 20 % | 0.12 % | fast_hot | extracted |
-| finger_balance_mismatch, 10 samples | at most 20 % | 1.80 % | tt | extracted |
-| model_agreement, model against the transistors | at most 10 % | 0.28 % | slow_hot | model |
+| finger_balance_mismatch, 10 samples | at most 20 % | 1.50 % | tt | extracted |
+| model_agreement, model against the transistors | at most 10 % | 0.20 % | slow_hot | model |
 | model_peak (project), the model's peak rail | at most 5.0 V | 3.46 V | slow_hot | model |
-| window_release (project), last pass of 0.9·vdd | at most 10 us | 6.46 us | fast_hot | extracted |
-| disable_release (project), EN low, 10 ns edge | at most 200 ns | 133 ns | fast_hot | extracted |
+| window_release (project), last pass of 0.9·vdd | at most 10 us | 7.05 us | fast_cold | extracted |
+| disable_release (project), EN low, 10 ns edge | at most 200 ns | 136 ns | fast_hot | extracted |
 | disable_pull (project), EN driver current, settled | at most 20 nA | 17.3 nA | fast_cold | extracted |
 | entry_pull (project), EN driver current 1 ms after IDDQ entry | at most 20 nA | 17.3 nA | fast_cold | extracted |
-| enable_settle (project), released EN to 0.9·vdd | at most 1,000 us | 534 us | slow_hot | extracted |
+| enable_settle (project), released EN to 0.9·vdd | at most 1,000 us | 538 us | slow_hot | extracted |
 | enable_hold (project), EN after low, high and release | at least 0.9·vdd | 0.9999·vdd | tt | extracted |
 | hbm_powerdown (project), zap 20 ns after a power-down with EN released | at most 5.0 V | 3.47 V | slow_hot | extracted |
+| hbm_powered (project), 2 kV zap onto a rail held at vdd through 100 Ohm | at most 5.0 V | 4.78 V | fast_hot | extracted |
+| hbm_powered_stability (project), rail maxima after the current peak, to the end of a 20 us tail | at most 2 | 0 | every corner | extracted |
+| hbm_powered_release (project), rail within 1 % of vdd and shunt below 1 uA | at most 10 us | 7.94 us | fast_cold | extracted |
+| hbm_negative (project), lowest rail of a −2 kV zap on the unpowered rail | at least −5.0 V | −3.96 V | slow_hot | extracted |
+| ripple_current (project), 300 mV of 13.56 MHz ripple on a powered rail | at most 1 uA | 0.20 uA | fast_hot | extracted |
 | shunt_rail_1a2 (shunt alone), rail at 1.2 A | at most 3.5 V | 3.45 V | slow_hot | extracted |
 | detector_tau (detector alone), DET to 1 − 1/e of a rail step | 0.66 to 3.0 us | 0.82 us | slow_hot | extracted |
-| driver_threshold (driver alone), V_T | 1.1 to 1.6 V | 1.23 V | fast_hot | extracted |
+| driver_threshold (driver alone), V_T | 1.1 to 1.6 V | 1.22 V and 1.49 V | fast_hot and slow_cold | extracted |
 | enable_gate_settle (enable gate alone), released EN to 0.9·vdd | at most 1,000 us | 531 us | slow_hot | extracted |
-| clamp_window (whole clamp), shunt on-time after a 10 ns edge | at least 450 ns | 1,264 ns | slow_cold | flat extraction of the whole clamp |
+| clamp_window (whole clamp), shunt on-time after a 10 ns edge | at least 450 ns | 2,557 ns | slow_hot | flat extraction of the whole clamp |
 
-The project's own rows cover the enable pin, the release of the detector and the model's own figure, which the specification's rows leave untested. The model's parameters come from block runs on the same extracted cells at each corner, and the peak rail against the zap level from 0.5 to 4 kV is in `doc/sweep.rst`, made by `make sweep` outside CI. At 4 kV the rail passes 5.0 V at tt and the slow corners, in the model and the transistors alike.
+The project's own rows cover the enable pin, the powered rail, the negative zap, the carrier ripple, the release of the detector and the model's own figure, which the specification's rows leave untested. The model's parameters come from block runs on the same extracted cells at each corner, and the peak rail against the zap level from 0.5 to 4 kV is in `doc/sweep.rst`, made by `make sweep` outside CI before this driver. At 4 kV the rail passed 5.0 V at tt and the slow corners, in the model and the transistors alike.
 
-Five planted faults are caught in the same run:
+Five planted faults are caught in the same run, and one is not:
 
 | Fault | Planted in | Caught by |
 |---|---|---|
 | fault_quarter_shunt | the shunt at a quarter of its width | hbm_typical, 7.36 V at tt |
 | fault_quarter_shunt_model | the same quarter shunt | model_peak, 6.88 to 7.86 V at every corner |
-| fault_detector_resistor | the detector resistor cut to a tenth, in its layout script and schematic | hbm_window, 366 ns at slow_hot and 368 ns at slow_cold |
-| fault_detector_resistor_tau | the same cut, in the detector's own configuration | detector_tau, 0.08 to 0.19 us at every corner |
+| fault_powered_hold | the driver's detector reset left out, in its layout script and schematic | hbm_powered, above 5.0 V at slow_cold and slow_hot (5.14 V at slow_hot) |
+| fault_detector_resistor_tau | the detector resistor cut to a tenth, in the detector's own configuration | detector_tau, 0.08 to 0.19 us at every corner |
 | fault_shunt_layout | one finger's drain via stack left out | the shunt's LVS |
+| fault_detector_resistor | the same cut, in signoff/patch.toml | not caught: hbm_window stays at 1,269 ns (slow_cold) to 4,508 ns (fast_cold) |
 
-`signoff/pending` holds two finds in the read-only tool notes and two open rows, hbm_powered and hbm_powered_stability, which wait for a driver that holds a powered rail. In runs of the hbm_powered bench alone at the five corners, outside the CI run above, the present clamp peaks at 5.44 V (fast_hot) to 5.77 V (slow_cold) and rings until the shunt lets go about 0.6 us into the zap. It releases 1.24 to 1.27 us after the zap at every corner, so hbm_powered_release is met. The same runs of hbm_negative give a lowest rail of −3.78 V (fast_cold) to −3.96 V (slow_hot) against −5.0 V.
+`signoff/pending` holds that one miss. The driver that holds a powered rail lets the rail recover from its hold only as fast as INV2's resistor lets N2 follow it, so the window no longer depends on the detector alone and stays above 450 ns with the cut. The design notes give the runs.
 
 Note that ngspice models channel conduction only, with no snapback or breakdown, so every figure describes the shunt as a gate-driven channel.
 
@@ -110,15 +116,16 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 | Bench | Stimulus | Figures |
 |---|---|---|
 | hbm | 100 pF at 2 kV through 8.9 uH and 1.5 kOhm onto the unpowered rail, 2 us | peak_rail_v, ring_count, finger_spread_pct |
-| window | 0 to vdd in 10 ns through 100 Ohm, 20 us | on_ns, release_us |
+| window | 0 to vdd in 10 ns through 100 Ohm, 20 us | on_ns, release_us, release_lag_v |
 | ramp | 0 to vdd in 10 us through 100 Ohm | peak_shunt_ua |
 | step | 400 mV up and down with 10 ns edges at vdd | late_shunt_ua |
 | standby | 100 us ramp, then held | idd_na, power_nw |
 | disable | EN low through 1 kOhm, 10 ns rail edge | off_ns |
 | enable_settle | EN low through 1 kOhm on a powered rail, then released | pull_na, settle_us |
 | enable_toggle | EN high, low and high through 1 kOhm with 10 ns edges, then released | entry_pull_na, en_held |
-| hbm_powerdown | the zap 20 ns after a power-down with EN released | peak_rail_v, n2_3ns_v |
-| hbm_powered | the zap switched onto a rail held at vdd through 100 Ohm, 20 us after a 20 us ramp, with a 20 us tail | peak_rail_v, ring_count, release_us, and GATE, N1, N2 and DET 5 ns into the zap |
+| hbm_powerdown | the zap 20 ns after a power-down with EN released | peak_rail_v, and N1, DET and N2 3 ns into the zap |
+| hbm_powered | the zap switched onto a rail held at vdd through 100 Ohm, 20 us after a 20 us ramp, with a 20 us tail; zap_v sets the level and may be negative | peak_rail_v, min_rail_v, ring_count, release_us, and GATE, N1, N2 and DET 5 ns into the zap |
+| ripple | 300 mV of 13.56 MHz ripple for 10 us on a rail held at vdd through 100 Ohm | ripple_shunt_ua |
 | hbm_negative | the hbm zap at −2 kV onto the unpowered rail, 2 us | min_rail_v |
 | shunt_iv | the shunt alone with its gate on the rail, forced from 17 V through 4 Ohm | on_ohm, rail_1a2_v, leak_na, and its I–V table |
 | driver_threshold | the driver with the shunt as its load, lag rising at 25 mV/us | vt_v |
