@@ -71,12 +71,17 @@ def threshold_deck(netlist, header, vdd):
         raise ModelError(f"the driver's NMOS on DET runs between {' and '.join(sorted(ends))} with its bulk on {bulk}, "
                          "not from VSS with its bulk on VSS")
 
-    lines = ["PATCH model: INV1's NMOS in its linear region", f".include {header}"]
-    lines += [f"XINV1_{index} DRAIN GATE 0 0 sg13_hv_nmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]
-    lines += [f"VDRAIN DRAIN 0 {LINEAR_DRAIN_V}", "VGATE GATE 0 0",
-              ".control", f"dc vgate 0 {vdd} {GATE_STEP_V}",
+    parts = [f"XINV1_{index} DRAIN GATE 0 0 sg13_hv_nmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]
+    return sweep_deck("PATCH model: INV1's NMOS in its linear region", header, parts,
+                      [f"VDRAIN DRAIN 0 {LINEAR_DRAIN_V}", "VGATE GATE 0 0"], vdd, [], "v(gate)")
+
+
+def sweep_deck(title, header, parts, sources, vdd, lets, gate_vector):
+    """A DC sweep of VGATE from 0 V to vdd that writes the gate drive and the drain current of the parts."""
+    lines = [title, f".include {header}"] + parts + sources
+    lines += [".control", f"dc vgate 0 {vdd} {GATE_STEP_V}",
               "set wr_singlescale", "set wr_vecnames",
-              "let drain_a = -i(vdrain)", "wrdata threshold.txt v(gate) drain_a",
+              "let drain_a = -i(vdrain)"] + lets + [f"wrdata threshold.txt {gate_vector} drain_a",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -92,15 +97,10 @@ def inverter3_threshold_deck(netlist, header, vdd):
         raise ModelError(f"INV3's PMOS has its bulk on {' and '.join(sorted(bulks))}, not on VDD")
 
     # Source and bulk sit at 0 V, with the gate and the drain below them.
-    lines = ["PATCH model: INV3's PMOS in its linear region", f".include {header}"]
-    lines += [f"XINV3_{index} DRAIN GATE 0 0 sg13_hv_pmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]
-    lines += [f"VDRAIN 0 DRAIN {LINEAR_DRAIN_V}", "VGATE 0 GATE 0",
-              ".control", f"dc vgate 0 {vdd} {GATE_STEP_V}",
-              "set wr_singlescale", "set wr_vecnames",
-              "let drain_a = -i(vdrain)", "let source_gate_v = -v(gate)",
-              "wrdata threshold.txt source_gate_v drain_a",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    parts = [f"XINV3_{index} DRAIN GATE 0 0 sg13_hv_pmos {parameters}" for index, (_, _, _, parameters) in enumerate(devices)]
+    return sweep_deck("PATCH model: INV3's PMOS in its linear region", header, parts,
+                      [f"VDRAIN 0 DRAIN {LINEAR_DRAIN_V}", "VGATE 0 GATE 0"], vdd,
+                      ["let source_gate_v = -v(gate)"], "source_gate_v")
 
 
 def net_parts(netlist, model, nodes, bulk=None):
