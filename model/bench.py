@@ -157,6 +157,13 @@ def inverter2_deck(netlist, header, vdd):
     return "\n".join(lines) + "\n"
 
 
+def swept_threshold(deck, folder, name, gate_vector):
+    """Run one of the threshold decks in its own folder and extrapolate its device's threshold."""
+    spice.run(deck, folder, name)
+    gate_v, drain_a = spice.columns(Path(folder) / name / "threshold.txt", [gate_vector, "drain_a"])
+    return equations.extrapolated_threshold(gate_v, drain_a, LINEAR_DRAIN_V)
+
+
 def block_runs(folder, header, netlist, vdd, charge_v):
     """Every simulated quantity that the model needs, and the transistor zap, at this corner."""
     found = {}
@@ -170,18 +177,15 @@ def block_runs(folder, header, netlist, vdd, charge_v):
     found |= spice.figures(log, ["detector_kohm", "detector_pf"], "detector")
 
     # INV1's NMOS threshold
-    spice.run(threshold_deck(netlist, header, vdd), folder, "threshold")
-    gate_v, drain_a = spice.columns(Path(folder) / "threshold" / "threshold.txt", ["v(gate)", "drain_a"])
-    found["inv1_threshold_v"] = equations.extrapolated_threshold(gate_v, drain_a, LINEAR_DRAIN_V)
+    found["inv1_threshold_v"] = swept_threshold(threshold_deck(netlist, header, vdd), folder, "threshold", "v(gate)")
 
     # INV2's pull-up and load
     log = spice.run(inverter2_deck(netlist, header, vdd), folder, "inverter2")
     found |= spice.figures(log, ["pull_up_kohm", "load_pf"], "inverter2")
 
     # INV3's PMOS threshold
-    spice.run(inverter3_threshold_deck(netlist, header, vdd), folder, "inverter3")
-    gate_v, drain_a = spice.columns(Path(folder) / "inverter3" / "threshold.txt", ["source_gate_v", "drain_a"])
-    found["inv3_threshold_v"] = equations.extrapolated_threshold(gate_v, drain_a, LINEAR_DRAIN_V)
+    found["inv3_threshold_v"] = swept_threshold(inverter3_threshold_deck(netlist, header, vdd), folder, "inverter3",
+                                                "source_gate_v")
 
     # shunt I-V and leakage
     log = spice.run(spice.deck_from_bench(spice.BENCHES / "shunt_iv.sp", header, netlist), folder, "shunt_iv")
