@@ -76,7 +76,9 @@ Zap on a powered rail
 
 On a powered rail DET and N2 sit at the settled rail, so the lag that fires the driver on an unpowered rail is not there at first. Two paths fire the shunt instead. A differentiator from the rail answers the slope of a fast zap within the first nanosecond and drives GATE through a second 200 um PMOS. INV3's PMOS answers the level of a slower one, once the rail rises a PMOS threshold above N2, which follows the rail only through INV2's 240 kOhm resistor. While the shunt carries the zap, GATE stands above two NMOS thresholds and a reset device holds DET at 0 V, so INV1 holds the shunt on until about one detector RC after the zap current has gone. The rail then recovers as fast as INV2's resistor lets N2 follow it, and DET is tied to the rail meanwhile, so the shunt lets go once. EN low keeps the reset off, and the disabled clamp lets go within 200 ns as before.
 
-With the 2 kV source switched onto a rail held at VDD through 100 Ohm, the rail peaks within the first nanosecond, at 4.44 V at slow_cold to 4.78 V at fast_hot, shows no maxima after the current peak, and is back within 1 % of VDD 2.95 us (slow_hot) to 7.94 us (fast_cold) after the zap (hbm_powered bench on the drawn cells, each corner). Lower levels were run on scratch copies of the schematic only. From 200 V to 2 kV the rail peaked at 4.24 to 4.89 V over the five corners, highest at 700 V at slow_cold, where the zap is too small to set the hold and INV3 regulates the rail a threshold above N2 instead. The hbm_powered bench is not a latch-up test, because ngspice has no parasitic thyristor.
+With the 2 kV source switched onto a rail held at VDD through 100 Ohm, the rail peaks within the first nanosecond, at 4.44 V at slow_cold to 4.78 V at fast_hot, shows no maxima after the current peak, and is back within 1 % of VDD 2.95 us (slow_hot) to 7.94 us (fast_cold) after the zap (hbm_powered bench on the drawn cells, each corner). The smallest level has a row of its own, hbm_powered_200v, because a 200 V zap is too small to set the hold and was once left unclamped. INV3 then regulates the rail a threshold above N2, and the rail peaks at 4.55 V (slow_hot) to 4.75 V (fast_cold) (hbm_powered bench at zap_v = 200 on the drawn cells, signoff sim at each corner). Levels between were run on scratch copies of the schematic only. From 200 V to 2 kV the rail peaked at 4.24 to 4.89 V over the five corners, highest at 700 V at slow_cold. The hbm_powered bench is not a latch-up test, because ngspice has no parasitic thyristor.
+
+Every positive zap that sets the hold is also a brown-out of the tag. The shunt holds the rail near 0.9 V until the hold ends, while the supply delivers (VDD - 0.9 V)/100 Ohm into it. The lowest rail after a 2 kV zap was 0.90 V at tt, 0.96 V at slow_cold, 0.95 V at slow_hot, 0.85 V at fast_cold and 0.84 V at fast_hot, and the rail was back within 1 % of VDD 5.0, 3.4, 3.0, 7.9 and 7.3 us after the zap (hbm_powered bench on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
 
 A negative zap of 2 kV takes a powered rail to -3.71 V at tt, -3.75 V at slow_cold and -3.69 V at fast_hot. The supply's recovery after it is itself a fast edge, so the clamp fires as on a fast power-up and holds the rail near 0.9 V until its hold ends. The rail is back within 1 % of VDD 4.3 us (slow_cold), 5.9 us (tt) and 7.9 us (fast_hot) after the zap (hbm_powered bench at zap_v = -2000 on the drawn cells, signoff sim). This is a brown-out of the tag, which must tolerate it.
 
@@ -406,4 +408,5 @@ Known limits
 - The clamp is specified for a 2 kV zap. At 4 kV the rail passes 5.0 V at tt and at the slow corners, in the model and the transistors alike (sweep document).
 - A supply that rises in nanoseconds through a low impedance fires the clamp, which holds the rail near 0.9 V and lets it go once, within the window_release figure in the results.
 - A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail while it lasts, and the rail creeps up as N2 follows it. The highest rail seen on the scratch runs was 4.89 V, at 700 V and slow_cold.
+- A positive zap on a powered rail that sets the hold leaves the rail at 0.84 to 0.96 V for 3 to 8 us, a brown-out of the tag (Zap on a powered rail).
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap (hbm_powerdown).

@@ -261,7 +261,7 @@ The driver that holds a powered rail departs from the plan's Operation section, 
      - The set path answered only the slope of the rail. In standby the detector follow tied DET to the rail and INV2's PMOS tied N2 to it, so neither INV1 nor INV3 saw a lag. A powered zap too slow for the kick went unclamped: 10.27 V at 200 V at tt, 9.51 V at slow_cold and 9.92 V at fast_hot, and over 12 V at 500 V and 1 kV at tt, while 2 kV held at 4.62 V.
      - Serious
      - INV2 has no PMOS, so N2 holds the settled rail through a zap and INV3's PMOS fires once the rail rises a threshold above it. The detector follow acts only while N2 is low, at the end of a hold.
-     - Project row hbm_powered at 2 kV at every corner. The lower levels were run on scratch copies (4.24 to 4.89 V from 200 V to 2 kV over the five corners) and have no row; the ratings of a later revision step the level.
+     - Project rows hbm_powered at 2 kV and hbm_powered_200v at 200 V, each at every corner on the drawn cells (4.55 to 4.75 V at 200 V, signoff sim). The levels between were run on scratch copies of the schematic (4.24 to 4.89 V from 200 V to 2 kV over the five corners) and have no row.
    * - D2
      - The window bench's vt_v took the lag at the end of the hold as the driver's threshold. With the detector follow it read 0.13 to 0.17 V, so the figure and its comment were wrong.
      - Minor

@@ -138,6 +138,7 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 ## Known limits
 
 - A supply that rises in nanoseconds through a low impedance makes the clamp fire. It holds the rail near 0.9 V and lets it go once, after up to the window_release figure above.
+- A positive zap on a powered rail that sets the hold leaves a brown-out. The shunt holds the rail at 0.84 V (fast_hot) to 0.96 V (slow_cold) while the supply delivers (VDD - 0.9 V)/100 Ohm into it, and the rail is back within 1 % of VDD 3.0 to 7.9 us after the zap (hbm_powered bench at 2 kV on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
 - A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap (datasheet).
 - A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. The highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic.
 - The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
