@@ -7,8 +7,13 @@ from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
-BEGIN = ".. results table, written by make results (plots/results.py) from the last whole run"
-END = ".. end of results table"
+
+
+def markers(name=""):
+    """The comment lines around a table of the datasheet; a named table is the variant's own."""
+    prefix = f"{name} " if name else ""
+    return (f".. {prefix}results table, written by make results (plots/results.py) from the last whole run",
+            f".. end of {prefix}results table")
 
 
 # units of each quantity, smallest first, each 1,000 of the one before
@@ -144,7 +149,7 @@ def source(row, netlists, drawn):
     return ", ".join(names)
 
 
-def table(configurations, runs):
+def table(configurations, runs, plain="patch"):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     lines += ["     - Netlist"]
@@ -157,7 +162,7 @@ def table(configurations, runs):
                 label = f"{row['name']} (stretch)"
             else:
                 label = row["name"]
-            if name != "patch":
+            if name != plain:
                 label += f" ({name})"
             figures = values.get(row["name"], {})
             worst_of, netlists = {}, []
@@ -186,22 +191,34 @@ def table(configurations, runs):
 
 
 def main(arguments):
+    usage = "usage: python3 -m plots.results RUNS DATASHEET [--table NAME] CONFIGURATION..."
     if len(arguments) < 3:
-        print("usage: python3 -m plots.results RUNS DATASHEET CONFIGURATION...", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     runs, datasheet, configurations = arguments[0], Path(arguments[1]), arguments[2:]
+
+    # A named table holds the rows of its own configurations, the first of them unlabelled.
+    name, plain = "", "patch"
+    if configurations[0] == "--table":
+        if len(configurations) < 3:
+            print(usage, file=sys.stderr)
+            return 2
+        name, configurations = configurations[1], configurations[2:]
+        plain = Path(configurations[0]).stem
+    begin, end = markers(name)
+
     try:
         text = datasheet.read_text()
-        if BEGIN not in text or END not in text:
-            raise ResultsError(f"{datasheet}: no results markers")
-        head, rest = text.split(BEGIN, 1)
-        _, tail = rest.split(END, 1)
-        body = table(configurations, runs)
+        if begin not in text or end not in text:
+            raise ResultsError(f"{datasheet}: no markers of the {name or 'main'} results table")
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
+        body = table(configurations, runs, plain)
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    datasheet.write_text(head + BEGIN + "\n\n" + "\n".join(body) + "\n\n" + END + tail)
-    print(f"wrote the results table of {datasheet}")
+    datasheet.write_text(head + begin + "\n\n" + "\n".join(body) + "\n\n" + end + tail)
+    print(f"wrote the {name or 'main'} results table of {datasheet}")
     return 0
 
 

@@ -2,7 +2,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from plots.results import ResultsError, read_values, significant, table, worse
+from plots.results import ResultsError, main, markers, read_values, significant, table, worse
 
 
 class WorstFigure(unittest.TestCase):
@@ -104,6 +104,37 @@ class Units(unittest.TestCase):
     def test_figure_that_is_no_number_fails(self):
         with self.assertRaises(ResultsError):
             significant(float("nan"))
+
+
+class NamedTable(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        configuration = self.folder / "signoff" / "variant.toml"
+        configuration.parent.mkdir(parents=True)
+        configuration.write_text('[[spec]]\nname = "peak"\nfigure = "hbm.peak"\nmax = 2.5\nunit = "V"\n')
+        values = self.folder / "runs" / "variant" / "spec" / "values.csv"
+        values.parent.mkdir(parents=True)
+        values.write_text("row,where,value,unit,netlist\npeak,tt,1.79,V,schematic\n")
+        self.configuration = str(configuration)
+        self.datasheet = self.folder / "datasheet.rst"
+
+    def run_main(self, text):
+        self.datasheet.write_text(text)
+        return main([str(self.folder / "runs"), str(self.datasheet), "--table", "variant", self.configuration])
+
+    def test_named_table_fills_its_own_markers_only(self):
+        main_begin, main_end = markers()
+        begin, end = markers("variant")
+        text = f"{main_begin}\nold main\n{main_end}\n{begin}\nstale figures\n{end}\n"
+        self.assertEqual(self.run_main(text), 0)
+        written = self.datasheet.read_text()
+        self.assertIn(f"{main_begin}\nold main\n{main_end}", written)
+        self.assertIn("   * - peak\n     - at most 2.5 V\n     - 1.79\n", written)
+        self.assertNotIn("stale figures", written)
+
+    def test_named_table_without_its_markers_fails(self):
+        main_begin, main_end = markers()
+        self.assertEqual(self.run_main(f"{main_begin}\n{main_end}\n"), 1)
 
 
 if __name__ == "__main__":
