@@ -46,7 +46,8 @@ plots: all
 
 # the datasheet's table of rows, from the last whole run of every configuration
 results:
-	python3 -m plots.results build/signoff doc/datasheet.rst $(CONFIGURATIONS)
+	python3 -m plots.results build/signoff doc/datasheet.rst $(CONFIGURATIONS_3V3)
+	python3 -m plots.results build/signoff doc/datasheet.rst --table lv $(CONFIGURATIONS_LV)
 
 # one bench at one corner, no mismatch samples
 sim:
@@ -63,13 +64,17 @@ test:
 	python3 -m unittest discover -s tests -t . -v
 
 # Every configuration runs whole, even when one before it fails.
-CONFIGURATIONS := signoff/patch.toml signoff/patch_shunt.toml signoff/patch_detector.toml \
+CONFIGURATIONS_3V3 := signoff/patch.toml signoff/patch_shunt.toml signoff/patch_detector.toml \
   signoff/patch_driver.toml signoff/patch_enable.toml signoff/patch_clamp.toml
+CONFIGURATIONS_LV := signoff/patch_lv.toml
+CONFIGURATIONS := $(CONFIGURATIONS_3V3) $(CONFIGURATIONS_LV)
 
 signoff: all
 	status=0; \
 	for configuration in $(CONFIGURATIONS); do \
+	  start=$$(date +%s); \
 	  signoff run $$configuration -j $(JOBS) || status=1; \
+	  echo "== $$configuration: $$(( $$(date +%s) - start )) s of wall time"; \
 	done; \
 	exit $$status
 
