@@ -401,8 +401,217 @@ The four cells sit in one row between a VSS bus along the bottom edge and a VDD 
 
 The strap resistances are calculated by the top script at 27 C from the drawn TopMetal2 bars and via farms and the kit's sheet and via resistances. They are about 15 % higher at 70 C and stay below 20 mOhm at every corner. Only the shunt's strap carries the zap, and it adds 2.4 mOhm to the shunt's own 65.6 mOhm of drain and source bus. The buses carry the other cells' currents of a few milliamperes at most, so the supply should be joined to them at the shunt's end, or along their length. Every cell and the whole clamp pass the kit's DRC deck with no violation and match their schematics in LVS.
 
+1.2 V variant
+-------------
+
+PATCH_LV protects the tag's 1.2 V core rail, whose sg13_lv gate oxide is 2.24 nm thick for the NMOS and 1.97 nm for the PMOS, against 7.43 nm for sg13_hv. It has PATCH's four blocks and operation, with every MOS device sg13_lv and the same detector, and holds the rail within 2.5 V through the 2 kV zap, about twice the highest VDD. It has PATCH's pins in the same order, with VDD from 1.08 to 1.32 V at 0 to 70 C. EN is low at most 0.4 V, and a driver that holds it low sinks at most 12.7 nA. The shunt is 22 fingers of 62.5 um at L = 0.13 um, 1,375 um in all, and leaks 165 nA at tt and 5.3 uA at 1.32 V and 70 C on the fast corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold, slow_hot
+     - ss
+     - 1.08 V
+     - 0 C, 70 C
+     - low (short RC window)
+   * - fast_cold, fast_hot
+     - ff
+     - 1.32 V
+     - 0 C, 70 C
+     - high (long RC window)
+
+PATCH_LV is not drawn yet, so every figure below is simulated on its schematic, with the kit's junction areas and estimated wire loads and bus resistances. The table comes from ``signoff run signoff/patch_lv.toml``, which ended SIGNOFF PASS. The shunt's leakage at fast_hot is some microamperes, so the step, the powered release, the window and the disable rows judge the shunt against its settled current plus 1 uA. A positive zap on a powered rail sets the hold as in PATCH and leaves the rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) until it lets go, at most 6.0 us after the zap (lv_hbm_powered, min_rail_v and release_us, in the same run). This brown-out of the core rail is deeper than that of the 3.3 V rail, because an lv NMOS threshold is lower.
+
+.. lv results table, written by make results (plots/results.py) from the last whole run
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Netlist
+   * - lv_hbm_typical
+     - at most 2.5 V
+     - 1.61
+     - 
+     - 
+     - 
+     - 
+     - schematic
+   * - lv_hbm_peak
+     - at most 2.5 V
+     - 1.61
+     - 1.77
+     - 1.9
+     - 1.44
+     - 1.53
+     - schematic
+   * - lv_hbm_stability
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - lv_finger_balance
+     - at most 20 %
+     - 0.684
+     - 0.515
+     - 0.568
+     - 0.773
+     - 0.85
+     - schematic
+   * - lv_finger_balance_mismatch
+     - at most 20 %
+     - 1.51
+     - 
+     - 
+     - 
+     - 
+     - schematic
+   * - lv_hbm_negative
+     - at least -2.5 V
+     - -1.35
+     - -1.35
+     - -1.35
+     - -1.34
+     - -1.33
+     - schematic
+   * - lv_hbm_window
+     - at least 0.45 us
+     - 2.52
+     - 1.52
+     - 1.42
+     - 4.15
+     - 4.53
+     - schematic
+   * - lv_window_release
+     - at most 10 us
+     - 2.8
+     - 1.7
+     - 1.59
+     - 4.67
+     - 5.45
+     - schematic
+   * - lv_ramp_current
+     - at most 100 uA
+     - 0.15
+     - 0.00157
+     - 0.0897
+     - 0.273
+     - 5.84
+     - schematic
+   * - lv_step_recovery
+     - at most 1,000 nA
+     - 13.3
+     - 0.158
+     - 8.44
+     - 22.6
+     - 382
+     - schematic
+   * - lv_standby_current
+     - at most 15 uA
+     - 
+     - 
+     - 
+     - 
+     - 5.3
+     - schematic
+   * - lv_standby_power
+     - at most 600 nW
+     - 198
+     - 
+     - 
+     - 
+     - 
+     - schematic
+   * - lv_standby_power_stretch (stretch)
+     - at most 240 nW
+     - 198
+     - 
+     - 
+     - 
+     - 
+     - schematic
+   * - lv_hbm_powered
+     - at most 2.5 V
+     - 1.83
+     - 1.79
+     - 1.9
+     - 1.89
+     - 1.85
+     - schematic
+   * - lv_hbm_powered_stability
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - lv_hbm_powered_release
+     - at most 10 us
+     - 3.03
+     - 1.81
+     - 1.81
+     - 4.98
+     - 5.99
+     - schematic
+   * - lv_disable_release
+     - at most 200 ns
+     - 90.4
+     - 75.3
+     - 89.3
+     - 93.5
+     - 115
+     - schematic
+   * - lv_disable_pull
+     - at most 20 nA
+     - 6.69
+     - 4.63
+     - 3.76
+     - 11.1
+     - 12.7
+     - schematic
+   * - lv_enable_settle
+     - at most 1,000 us
+     - 148
+     - 139
+     - 187
+     - 142
+     - 185
+     - schematic
+   * - lv_hbm_powerdown
+     - at most 2.5 V
+     - 1.61
+     - 1.77
+     - 1.9
+     - 1.44
+     - 1.53
+     - schematic
+
+.. end of lv results table
+
 Known limits
 ------------
+
+- Both clamps can stay on after a zap on a rail that a stiff supply holds. With the supply behind 10 Ohm the 3.3 V clamp held the rail at 1.38 V to the end of a 20 us tail at tt and fast_hot, and PATCH_LV stayed on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot (scratch copies of the powered-zap benches). The detector reset lets DET go only once the supply lets the rail fall below about two NMOS thresholds. The powered rows hold the supply behind 100 Ohm, as a tag's rectifier does, and no row covers a stiffer one.
 
 - ngspice models channel conduction only, with no snapback or breakdown. Every figure describes the shunt as a gate-driven channel, and the parasitic bipolar action of a real NMOS under a zap is not simulated.
 - The clamp is specified for a 2 kV zap. At 4 kV the rail passes 5.0 V at tt and at the slow corners, in the model and the transistors alike (sweep document).

@@ -268,3 +268,83 @@ Detector-resistor fault no longer caught
 ----------------------------------------
 
 With the detector resistor cut to a tenth, the present driver still holds the shunt on for 1.26 us at slow_cold and 1.41 us at slow_hot after a 10 ns power-up, against 2.93 and 2.50 us uncut (window bench on a scratch copy, schematic). Once DET passes INV1's threshold, the rail recovers only as fast as INV2's resistor lets N2 follow it, so the window no longer falls below 450 ns, and fault_detector_resistor fails no row of signoff/patch.toml. The same cut on the scratch copy met every row of the hbm, hbm_powered, disable, ripple and step benches at the corners run. The fault stays planted, and signoff/pending lists it as a miss. The cut is still caught in the detector's own configuration, by detector_tau (fault_detector_resistor_tau). The driver was not made weaker to catch it.
+
+The 1.2 V variant
+-----------------
+
+PATCH_LV began as a port of the 3.3 V cells to sg13_lv at L = 0.13 um, with the same sizes and the 3.3 V detector unchanged. At tt it met every row but disable_pull, and over the five corners it missed lv_ramp_current, lv_step_recovery, lv_hbm_powered_release, lv_disable_release and lv_disable_pull (signoff sim of every lv bench, five corners). The notes below record how each was mended. Figures are from signoff sim runs of signoff/patch_lv.toml on the schematic, and the final figures from ``signoff run signoff/patch_lv.toml``, which ended SIGNOFF PASS in 129 s at 8 jobs.
+
+Leakage read as a shunt that had not let go
+-------------------------------------------
+
+The lv shunt leaks 4.8 uA at fast_hot, so the step bench's absolute 1 uA read 5.72 uA there, and the powered and disable benches printed no release at all, although the waveforms showed the shunt back at its leakage. The four decks now write the rail and the shunt current, and a post step (measure/settled.py) takes the shunt's settled current as the reference and allows 1 uA above it. The step and the powered zap take it over the 5 us before the event. The window and the disable bench start from an unpowered rail, so they take the current at the end of a run whose last 5 us are settled, and a clamp that keeps firing or never lets go prints no figure. At fast_hot the step now reads 0.38 uA above a settled 4.83 uA, and the powered release 6.0 us. The window's release also waits for the shunt now, because the shunt still carries about 1 mA when the rail passes 0.9·vdd.
+
+Supply ramp fired the lv shunt
+------------------------------
+
+The first cut drew 126 uA on the 10 us ramp at fast_hot. The shunt did fire, weakly. Near a 0.3 V rail, with DET still below an NMOS threshold, INV1's 5/0.13 um stack outran its 0.3/10 um pull-down in subthreshold. N1 rose to 0.18 V, INV2 pulled N2 0.19 V below the rail, and INV3 lifted GATE to 0.17 V (lv_ramp, fast_hot). INV1's two PMOS at 1/0.5 um brought the ramp to 8.9 uA. The rest came from N2 trailing the rail by R2·C2 times the slope, about 0.1 V, with INV3 in subthreshold. INV3 at 200/0.16 um and the boost PMOS at 150/0.2 um brought it to 5.8 uA against a settled leakage of 4.8 uA, and cut standby by 0.7 uA at fast_hot. A 2 um INV2 NMOS gave 9.1 uA but never reached V_T at slow_cold, so it was not kept. V_T is now 0.70 V at fast_hot to 0.79 V at fast_cold, above the ramp's lag of 0.26 V (scratch port of the driver_threshold bench, five corners).
+
+EN pull-up of the 1.2 V variant
+-------------------------------
+
+The first cut's pull-up, five 0.15/10 um lv PMOS with their gates on VSS, drew 63 to 184 nA from a driver that held EN low (lv_enable_settle, five corners). The lv oxide also conducts, 0.08 nA/um² at tt and 0.37 nA/um² at fast_hot for an inverted PMOS, and about six times that for an NMOS, so a stack whose gates followed EN, as in the 3.3 V gate, would return its gate current into that driver. The pull-up is now 80 devices of 0.15/10 um in eight segments. Its gates follow the latch through an inverter and about 1 MOhm, so their current returns to VSS while EN is low, and once EN is high they sit at the rail and the stack holds no oxide voltage. The driver now sinks 3.8 to 12.7 nA, of which the stack is 6.4 nA at fast_hot and the keeper's off current, S_EN's gate, the driver's EN device and the negative clamp give the rest.
+
+A tester's EN edges dragged the stack's inner nodes to -5.8 V at the rising edge and to -2.9 V at the falling edge in the quasi-static models. About 1 MOhm of rhigh between the stack and EN, and the 1 MOhm in the gate feed, remove both. With a latch NMOS of four devices in series, lv_enable_settle stopped at fast_hot with a time step too small as the latch tripped, and the latch now has two. The first latch tripped at 0.50 to 0.69 V and drew 0.1 to 0.55 uA of supply current with EN driven to a 0.4 V low level. The present one trips at 0.57 to 0.89 V and draws 29 to 126 nA more at that level (scratch decks of the enable_toggle bench and of a driver at 0 and 0.4 V, five corners). Four NMOS in series would halve that at 1.4 nA more standby at tt, a trade that is left open.
+
+Width and bus of the lv shunt
+-----------------------------
+
+The first cut's estimated bus, 0.1 Ohm straps on 8 and 13 mOhm spine segments, spread the fingers by 3.3 % at slow_hot and 4.0 % at tt. The drawn 3.3 V shunt's extraction gives about 1 Ohm of strap and tap vias a finger, which ballasts the fingers, and the estimate now takes those values. The spread is 0.85 % at worst and 1.51 % over ten mismatch samples. The width was set from the runs below, each on a scratch copy of the shunt at slow_hot for the zaps and at tt and fast_hot for standby.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers of 62.5 um
+     - lv_hbm
+     - lv_hbm_negative
+     - lv_hbm_powered
+     - Standby at tt
+     - Standby at fast_hot
+   * - 12 (750 um)
+     - 2.93 V
+     - -1.71 V
+     - 2.90 V
+     - 125 nW
+     - 3.78 uA
+   * - 16 (1,000 um)
+     - 2.36 V
+     - -1.51 V
+     - 2.35 V
+     - 158 nW
+     - 4.66 uA
+   * - 20 (1,250 um)
+     - 2.02 V
+     - -1.39 V
+     - 2.02 V
+     - 191 nW
+     - 5.55 uA
+   * - 22 (1,375 um)
+     - 1.90 V
+     - -1.35 V
+     - 1.90 V
+     - 207 nW
+     - 5.99 uA
+   * - 24 (1,500 um)
+     - 1.80 V
+     - -1.32 V
+     - 1.80 V
+     - 223 nW
+     - 6.43 uA
+   * - 32 (2,000 um)
+     - 1.53 V
+     - -1.21 V
+     - 1.73 V
+     - 289 nW
+     - 8.20 uA
+
+The plan expected the negative zap to set a floor near 1,300 um, from about -2.9 V at 1,000 um. The runs give -1.51 V at 1,000 um and -1.71 V at 750 um, so the negative zap sets no floor. At slow_hot the channel carries at most 6.3 mA a finger of the negative zap with GATE at -0.76 V, and the drain junctions carry the rest. The powered zap peaks in its first nanosecond at fast_cold, 1.87 V at both 22 and 24 fingers, so a wider shunt lowers the worst zap row by only 0.03 V and costs 16 nW of the stretch margin. 22 fingers leave 0.6 V of margin at slow_hot and meet the 240 nW stretch row. The standby figures above are from before the driver's longer INV3 and boost channels, which took 9 nW and 0.7 uA off them.
+
+The hold does not let go on a stiff supply
+------------------------------------------
+
+The powered rows are judged with the supply behind 100 Ohm. With 1 Ohm or 3 Ohm at tt, and 10 Ohm at fast_hot, the lv clamp stays on after a 2 kV zap, with the rail at 0.90 V and 0.30 A in the shunt at tt, and DET held at 0 V by the detector reset (scratch copies of lv_hbm_powered). The reset lets DET go only once the supply lets the rail fall below about two NMOS thresholds, and a stiff supply never does. The 3.3 V clamp has the same hold. With 10 Ohm it holds the rail at 1.38 V to the end of the run at tt and fast_hot, with 30 Ohm it lets go after 4.7 us at tt and 13.6 us at fast_hot, and with 1 Ohm the hold never sets and the rail is back within 0.54 us (scratch copies of hbm_powered on the drawn cells). No row covers a supply below 100 Ohm, and the hold's release was not changed. The design review lists the case as open.

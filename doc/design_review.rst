@@ -267,3 +267,38 @@ The driver that holds a powered rail departs from the plan's Operation section, 
      - Minor
      - The bench prints release_lag_v, the lag as the rail passes 0.9·vdd, which shows that the release opens no lag. The threshold stays with the driver_threshold bench.
      - Window bench, every corner.
+
+1.2 V variant
+-------------
+
+The plan's fourth revision (the 1.2 V variant in sg13_lv) was reviewed in the same way by one reader who had no part in it, against the specification, the plan, the built 3.3 V clamp and the kit's lv model parameters. The reader worked by reading, and L1 was then checked by an operating point of the kit's lv devices. The findings are L1 to L3. The variant's own driver work found one more case, which goes beyond the plan and is entered as H1 because it holds for the 3.3 V clamp too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The 3.3 V enable gate's pull-up, copied in sg13_lv with its gates following EN, returns the lv stack's gate current into a driver that holds EN low, about 56 nA at tt and 250 nA at fast_hot against 20 nA.
+     - Serious
+     - The lv pull-up's gates follow the latch through an inverter, so their current returns to VSS while EN is low and stops once EN is high. Every lv gate current counts in standby.
+     - Rows lv_disable_pull (3.8 to 12.7 nA) and lv_standby_power at every corner they name, in signoff/patch_lv.toml.
+   * - L2
+     - The 3.3 V decks judge the shunt against an absolute 1 uA, while a correct lv shunt leaks microamperes at fast_hot, so lv_step_recovery and lv_hbm_powered_release would fail a correct circuit. The finger loops read 40 fingers of sg13_hv_nmos.
+     - Serious
+     - The lv step, powered, window and disable decks judge the shunt against its settled current plus 1 uA through measure/settled.py, and the lv decks read the finger count of benches/lv_fingers.inc and sg13_lv_nmos.
+     - The measure's tests, with a settled 6 uA shunt that passes and one left 2 uA high that fails, the finger-count test of the lv shunt, and the rows lv_step_recovery, lv_hbm_powered_release, lv_window_release and lv_disable_release at every corner.
+   * - L3
+     - The shunt's width was set by the positive zap alone, while the negative zap costs about 0.5 V more, so 1,000 um might reach -2.9 V.
+     - Minor
+     - The negative zap at slow_hot was among the runs that set the width. It reached -1.51 V at 1,000 um and -1.35 V at the chosen 1,375 um, so it set no floor (design note "Width and bus of the lv shunt").
+     - Row lv_hbm_negative at every corner.
+   * - H1
+     - With the supply behind a few ohms, a 2 kV zap on a powered rail sets the hold and the supply never lets the rail fall far enough for the detector reset to let DET go. The lv clamp stays on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot, and the 3.3 V clamp holds the rail at 1.38 V at 10 Ohm at tt and fast_hot.
+     - Serious
+     - None yet. The hold's release would have to end without the rail's help, which changes the architecture of both drivers. The README and the datasheet state the limit.
+     - Open. Scratch copies of hbm_powered and lv_hbm_powered with the supply resistance changed (design note "The hold does not let go on a stiff supply"). No row covers a supply below 100 Ohm.

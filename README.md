@@ -1,6 +1,6 @@
 # PATCH
 
-PATCH is a 3.3 V power-rail ESD clamp macro for battery-less sensor tags on IHP SG13G2. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. Every device is sg13_hv. The datasheet for integrators is `doc/datasheet.rst`.
+PATCH is a pair of power-rail ESD clamp macros for battery-less sensor tags on IHP SG13G2, one for each of the tag's two rails. PATCH protects the 3.3 V rail and is built from sg13_hv devices. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. PATCH_LV protects the 1.2 V core rail, whose sg13_lv gate oxide is less than a third as thick, and holds it at or below 2.5 V through the same zap with the same four blocks in sg13_lv. PATCH is drawn, extracted and signed off. PATCH_LV is simulated on its schematic, with junction areas and estimated wire loads, and is not drawn yet. The datasheet for integrators is `doc/datasheet.rst`.
 
 An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. On a powered rail a differentiator answers the slope of a zap and INV3 its level, a reset holds DET low while the zap current flows, and the shunt is let go once, about one detector RC after the current has gone. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
 
@@ -24,6 +24,8 @@ An RC detector watches the rail. On a nanosecond edge its node DET lags the rail
 | VSS | supply, TopMetal2 bus along the bottom edge | its ground | |
 | EN | input, Metal4 | driven low, disables the clamp for IDDQ test; floating or driven to VDD, enables it | low at most 0.4 V, high at VDD; a negative clamp catches EN about 0.5 V below VSS; wiring at most 50 fF |
 
+PATCH_LV has the same three ports in the same order (patch_lv_clamp VDD VSS EN), with VDD from 1.08 to 1.32 V at 0 to 70 C, the range of the kit's core cell libraries, and EN low at most 0.4 V.
+
 A driver that holds EN low sinks 8 to 17 nA from the enable gate. That current settles about 1 ms after EN goes low, so an IDDQ measurement should wait that long. A tester that releases EN leaves it to the enable gate, which brings it to 0.9·VDD within 0.54 ms at the five corners and 0.57 ms at the crossings of their ranges.
 
 ## Blocks
@@ -36,8 +38,11 @@ Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/patch_clamp.sp
 | Enable gate | patch_enable | S_EN from VDD to DET, a DET-gated keeper that lifts EN in a zap, an NMOS that catches EN below VSS, 1 pF of MIM from EN to VDD, and a pull-up of 250 long hv PMOS in series with a latch that takes a released EN to the rail |
 | Driver | patch_driver | INV1 with a two-threshold lag pull-up and a hold that bypasses its diode once N2 is low, INV2 with only a folded 240 kOhm rhigh pull-up and a 3 pF MIM load, an EN-gated PMOS that lifts INV2's output while EN is low, INV3 with a 200 um PMOS, 5.4 pF of C_gc from VDD to GATE, 14 kOhm of rppd from GATE to VSS, a 4 ns differentiator from VDD that drives a second 200 um PMOS onto GATE, an EN-gated reset that holds DET low while GATE stands above two NMOS thresholds, and two PMOS that tie DET to the rail at the end of a hold |
 | Shunt | patch_shunt | 40 fingers of 62.5 um at L = 0.45 um in one row |
+| Enable gate of PATCH_LV | patch_lv_enable | the functions of patch_enable in sg13_lv, with a pull-up of 80 long lv PMOS whose gates follow the latch, so that their gate current returns to VSS rather than into a low EN |
+| Driver of PATCH_LV | patch_lv_driver | patch_driver's chain and powered-rail hold in sg13_lv, sized for a lag threshold of 0.70 to 0.79 V |
+| Shunt of PATCH_LV | patch_lv_shunt | 22 fingers of 62.5 um sg13_lv_nmos at L = 0.13 um on mirrored buses, 1,375 um, with estimated straps and spines |
 
-The shunt's fingers are separate instances named XF1 to XF40, so the benches read each finger's current by name. The design and its failures are described in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`, and the runs at the crossings of the corner ranges in `doc/crossings.rst`.
+`ip/patch_lv_clamp.sp` wires PATCH_LV from the three lv cells and the same patch_detector, which holds no MOS device. The shunt's fingers are separate instances named XF1 to XF40 (XF1 to XF22 in PATCH_LV), so the benches read each finger's current by name. The design and its failures are described in `doc/design_notes.rst`, the review of the plan in `doc/design_review.rst`, and the runs at the crossings of the corner ranges in `doc/crossings.rst`.
 
 ## Layout
 
@@ -111,6 +116,35 @@ Five planted faults are caught in the same run, and one is not:
 
 Note that ngspice models channel conduction only, with no snapback or breakdown, so every figure describes the shunt as a gate-driven channel.
 
+## Results of PATCH_LV
+
+signoff/patch_lv.toml holds the variant's own rows, with its own five corners and no locked part: tt (1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 1.32 V, 0 and 70 C, long RC). Every row is simulated on the schematic. The figures come from `signoff run signoff/patch_lv.toml` at 8 jobs, which ended SIGNOFF PASS in 129 s, and the worst corner is shown.
+
+| Row | Limit | Worst | Corner | Netlist |
+|---|---|---|---|---|
+| lv_hbm_typical, peak rail of the 2 kV zap | at most 2.5 V | 1.61 V | tt | schematic |
+| lv_hbm_peak, the same at every corner | at most 2.5 V | 1.90 V | slow_hot | schematic |
+| lv_hbm_stability, rail maxima after the current peak | at most 2 | 0 | every corner | schematic |
+| lv_finger_balance, at the HBM peak | at most 20 % | 0.85 % | fast_hot | schematic |
+| lv_finger_balance_mismatch, 10 samples | at most 20 % | 1.51 % | tt | schematic |
+| lv_hbm_negative, lowest rail of a −2 kV zap | at least −2.5 V | −1.35 V | slow_cold | schematic |
+| lv_hbm_window, shunt on-time after a 10 ns edge | at least 450 ns | 1,424 ns | slow_hot | schematic |
+| lv_window_release, single release, rail and shunt settled | at most 10 us | 5.45 us | fast_hot | schematic |
+| lv_ramp_current, 10 us ramp to vdd | at most 100 uA | 5.84 uA | fast_hot | schematic |
+| lv_step_recovery, 150 mV step, above the settled shunt | at most 1 uA | 0.38 uA | fast_hot | schematic |
+| lv_standby_current, 1.32 V, 70 C, fast | at most 15 uA | 5.30 uA | fast_hot | schematic |
+| lv_standby_power, 1.2 V, 27 C, typical | at most 600 nW | 198 nW | tt | schematic |
+| lv_standby_power_stretch | at most 240 nW | 198 nW | tt | schematic |
+| lv_hbm_powered, 2 kV zap onto a rail held at vdd through 100 Ohm | at most 2.5 V | 1.90 V | slow_hot | schematic |
+| lv_hbm_powered_stability, rail maxima to the end of a 20 us tail | at most 2 | 0 | every corner | schematic |
+| lv_hbm_powered_release, rail within 1 % and shunt within 1 uA of its settled current | at most 10 us | 5.99 us | fast_hot | schematic |
+| lv_disable_release, EN low, 10 ns edge | at most 200 ns | 115 ns | fast_hot | schematic |
+| lv_disable_pull, EN driver current, settled | at most 20 nA | 12.7 nA | fast_hot | schematic |
+| lv_enable_settle, released EN to 0.9·vdd | at most 1,000 us | 187 us | slow_hot | schematic |
+| lv_hbm_powerdown, zap 20 ns after a power-down with EN released | at most 2.5 V | 1.90 V | slow_hot | schematic |
+
+The planted fault fault_lv_quarter_shunt, the lv shunt at a quarter of its width, is caught by lv_hbm_typical (3.92 V at tt on a scratch copy). The lv shunt leaks 4.8 uA at fast_hot, so the step, the powered release, the window and the disable bench judge it against its settled current plus 1 uA rather than against an absolute 1 uA.
+
 ## Benches
 
 | Bench | Stimulus | Figures |
@@ -135,10 +169,15 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 | model_rail | a 100 mV, 1 ns ramp onto the unpowered clamp, for the model | rail_pf |
 | model_detector | the detector with its rail at vdd and DET at 0 V, then both ramped together, for the model | detector_kohm and its capacitance |
 
+PATCH_LV's benches are the decks above with the prefix lv_, on patch_lv_clamp and the same HBM source: lv_hbm, lv_hbm_negative, lv_window, lv_ramp, lv_step (150 mV in place of 400 mV), lv_standby, lv_hbm_powered, lv_disable, lv_enable_settle and lv_hbm_powerdown. Their finger loops read the count in `benches/lv_fingers.inc`, which a test holds equal to the lv shunt's fingers. The post step `measure/settled.py` gives lv_step's late_shunt_ua, lv_hbm_powered's release_us, lv_window's on_ns and release_us and lv_disable's off_ns, each against the shunt's settled current.
+
 ## Known limits
+
+- Both clamps can stay on after a zap on a rail that a stiff supply holds. With the supply behind 10 Ohm the 3.3 V clamp held the rail at 1.38 V to the end of a 20 us tail at tt and fast_hot, and PATCH_LV stayed on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot (scratch copies of the powered-zap benches). The powered rows hold the supply behind 100 Ohm, as a tag's rectifier does, and no row covers a stiffer one.
 
 - A supply that rises in nanoseconds through a low impedance makes the clamp fire. It holds the rail near 0.9 V and lets it go once, after up to the window_release figure above.
 - A positive zap on a powered rail that sets the hold leaves a brown-out. The shunt holds the rail at 0.84 V (fast_hot) to 0.96 V (slow_cold) while the supply delivers (VDD - 0.9 V)/100 Ohm into it, and the rail is back within 1 % of VDD 3.0 to 7.9 us after the zap (hbm_powered bench at 2 kV on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
+- PATCH_LV's hold leaves the core rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) for up to 6.0 us after a positive zap on a powered rail (lv_hbm_powered, signoff run signoff/patch_lv.toml).
 - A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap (datasheet).
 - A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. The highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic.
 - The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
@@ -155,8 +194,8 @@ Draw every cell and the whole clamp, extract the shunt, then simulate the 2 kV z
     make all
     make zap
 
-Run the tests, then every sign-off configuration whole:
+Run the tests, then every sign-off configuration whole, PATCH_LV's signoff/patch_lv.toml last:
 
     make check
 
-`make sim BENCH=window CORNER=slow_cold` runs one bench at one corner. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corner ranges and writes `doc/crossings.rst`, and `make sweep` writes the model's sweep to `doc/sweep.rst`. `make plots` and `make picture` draw the datasheet's curves and layout pictures, and `make results` writes the datasheet's table from the last whole run.
+`make sim BENCH=window CORNER=slow_cold` runs one bench at one corner, and `make sim CONFIG=signoff/patch_lv.toml BENCH=lv_window CORNER=slow_cold` one of PATCH_LV. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corner ranges and writes `doc/crossings.rst`, and `make sweep` writes the model's sweep to `doc/sweep.rst`. `make plots` and `make picture` draw the datasheet's curves and layout pictures, and `make results` writes the datasheet's two results tables from the last whole run.
