@@ -272,7 +272,7 @@ With the detector resistor cut to a tenth, the present driver still holds the sh
 The 1.2 V variant
 -----------------
 
-PATCH_LV began as a port of the 3.3 V cells to sg13_lv at L = 0.13 um, with the same sizes and the 3.3 V detector unchanged. At tt it met every row but disable_pull, and over the five corners it missed lv_ramp_current, lv_step_recovery, lv_hbm_powered_release, lv_disable_release and lv_disable_pull (signoff sim of every lv bench, five corners). The notes below record how each was mended. Figures are from signoff sim runs of signoff/patch_lv.toml on the schematic, and the final figures from ``signoff run signoff/patch_lv.toml``, which ended SIGNOFF PASS in 129 s at 8 jobs.
+PATCH_LV began as a port of the 3.3 V cells to sg13_lv at L = 0.13 um, with the same sizes and the 3.3 V detector unchanged. At tt it met every row but disable_pull, and over the five corners it missed lv_ramp_current, lv_step_recovery, lv_hbm_powered_release, lv_disable_release and lv_disable_pull (signoff sim of every lv bench, five corners). The notes below record how each was mended. Figures are from signoff sim runs of signoff/patch_lv.toml on the schematic, and the final figures from ``signoff run signoff/patch_lv.toml``, which ended SIGNOFF PASS in 128 s at 8 jobs in a CI run on a clean clone.
 
 Leakage read as a shunt that had not let go
 -------------------------------------------

@@ -64,7 +64,7 @@ Areas and wiring are the figures of each cell's own configuration in the CI run 
 
 ## Results
 
-All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs in 742 s. Five configurations ended SIGNOFF PASS, and signoff/patch.toml ended SIGNOFF OPEN on one open fault (below), with every row met. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
+All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs in 998 s, 1,097 s for the whole run. signoff/patch.toml took 701 s of that and signoff/patch_lv.toml 128 s. Five configurations of PATCH and that of PATCH_LV ended SIGNOFF PASS, and signoff/patch.toml ended SIGNOFF OPEN on one open fault (below), with every row met. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -89,6 +89,7 @@ All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ra
 | enable_hold (project), EN after low, high and release | at least 0.9·vdd | 0.9999·vdd | tt | extracted |
 | hbm_powerdown (project), zap 20 ns after a power-down with EN released | at most 5.0 V | 3.47 V | slow_hot | extracted |
 | hbm_powered (project), 2 kV zap onto a rail held at vdd through 100 Ohm | at most 5.0 V | 4.78 V | fast_hot | extracted |
+| hbm_powered_200v (project), the same at 200 V, too small to set the hold | at most 5.0 V | 4.75 V | fast_cold | extracted |
 | hbm_powered_stability (project), rail maxima after the current peak, to the end of a 20 us tail | at most 2 | 0 | every corner | extracted |
 | hbm_powered_release (project), rail within 1 % of vdd and shunt below 1 uA | at most 10 us | 7.94 us | fast_cold | extracted |
 | hbm_negative (project), lowest rail of a −2 kV zap on the unpowered rail | at least −5.0 V | −3.96 V | slow_hot | extracted |
@@ -118,7 +119,7 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 
 ## Results of PATCH_LV
 
-signoff/patch_lv.toml holds the variant's own rows, with its own five corners and no locked part: tt (1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 1.32 V, 0 and 70 C, long RC). Every row is simulated on the schematic. The figures come from `signoff run signoff/patch_lv.toml` at 8 jobs, which ended SIGNOFF PASS in 129 s, and the worst corner is shown.
+signoff/patch_lv.toml holds the variant's own rows, with its own five corners and no locked part: tt (1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 1.32 V, 0 and 70 C, long RC). Every row is simulated on the schematic. The figures come from the same CI run, in which signoff/patch_lv.toml ended SIGNOFF PASS in 128 s, and the worst corner is shown.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -177,7 +178,7 @@ PATCH_LV's benches are the decks above with the prefix lv_, on patch_lv_clamp an
 
 - A supply that rises in nanoseconds through a low impedance makes the clamp fire. It holds the rail near 0.9 V and lets it go once, after up to the window_release figure above.
 - A positive zap on a powered rail that sets the hold leaves a brown-out. The shunt holds the rail at 0.84 V (fast_hot) to 0.96 V (slow_cold) while the supply delivers (VDD - 0.9 V)/100 Ohm into it, and the rail is back within 1 % of VDD 3.0 to 7.9 us after the zap (hbm_powered bench at 2 kV on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
-- PATCH_LV's hold leaves the core rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) for up to 6.0 us after a positive zap on a powered rail (lv_hbm_powered, signoff run signoff/patch_lv.toml).
+- PATCH_LV's hold leaves the core rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) for up to 6.0 us after a positive zap on a powered rail (lv_hbm_powered, in the CI run above).
 - A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap (datasheet).
 - A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. The highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic.
 - The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
