@@ -23,8 +23,11 @@ An RC detector watches the rail. On a nanosecond edge its node DET lags the rail
 | VDD | supply, TopMetal2 bus along the top edge | the protected rail | 3.0 to 3.6 V, 0 to 70 C |
 | VSS | supply, TopMetal2 bus along the bottom edge | its ground | |
 | EN | input, Metal4 | driven low, disables the clamp for IDDQ test; floating or driven to VDD, enables it | low at most 0.4 V, high at VDD; a negative clamp catches EN about 0.5 V below VSS; wiring at most 50 fF |
+| VDD of PATCH_LV | supply, not drawn yet | the protected 1.2 V core rail | 1.08 to 1.32 V, 0 to 70 C |
+| VSS of PATCH_LV | supply, not drawn yet | its ground | |
+| EN of PATCH_LV | input, not drawn yet | as EN of PATCH | low at most 0.4 V, high at VDD; wiring at most 50 fF |
 
-PATCH_LV has the same three ports in the same order (patch_lv_clamp VDD VSS EN), with VDD from 1.08 to 1.32 V at 0 to 70 C, the range of the kit's core cell libraries, and EN low at most 0.4 V.
+PATCH_LV has its ports in the same order as PATCH (patch_lv_clamp VDD VSS EN). Its VDD range is that of the kit's core cell libraries.
 
 A driver that holds EN low sinks 8 to 17 nA from the enable gate. That current settles about 1 ms after EN goes low, so an IDDQ measurement should wait that long. A tester that releases EN leaves it to the enable gate, which brings it to 0.9·VDD within 0.54 ms at the five corners and 0.57 ms at the crossings of their ranges.
 
