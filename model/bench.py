@@ -192,6 +192,11 @@ def block_runs(folder, header, netlist, vdd, charge_v):
     found |= spice.figures(log, ["leak_na"], "shunt_iv")
     found["shunt_v"], found["shunt_a"] = spice.columns(Path(folder) / "shunt_iv" / "shunt_iv.txt", ["v(rail_on)", "ion"])
 
+    # whole clamp's reverse I-V, for the negative zap
+    spice.run(spice.deck_from_bench(spice.BENCHES / "model_reverse.sp", header, netlist), folder, "reverse")
+    found["reverse_v"], found["reverse_a"] = spice.columns(Path(folder) / "reverse" / "reverse_iv.txt",
+                                                           ["reverse_v", "reverse_a"])
+
     # transistor zap and GATE's coupling ratio
     parameters = {"zap_v": f"{charge_v:g}"} if os.environ.get("SIGNOFF_ZAP_V") else None
     log = spice.run(spice.deck_from_bench(spice.BENCHES / "hbm.sp", header, netlist, parameters), folder, "hbm")
@@ -202,6 +207,7 @@ def block_runs(folder, header, netlist, vdd, charge_v):
 def model_figures(found, vdd, source):
     """The model's figures from the block results."""
     shunt = equations.shunt_curve(found["shunt_v"], found["shunt_a"])
+    reverse = equations.shunt_curve(found["reverse_v"], found["reverse_a"])
     rail_capacitance = found["rail_pf"] * 1e-12
     time, rail = equations.zap(source, rail_capacitance, shunt, found["gate_ratio_1ns"])
     model_peak = equations.peak(rail)
@@ -222,6 +228,7 @@ def model_figures(found, vdd, source):
         "model_peak_ns": float(time[rail.argmax()]) * 1e9,
         "shunt_on_ohm": shunt.on_ohm,
         "shunt_top_a": float(shunt.current[-1]),
+        "reverse_on_ohm": reverse.on_ohm,
         "rail_pf": found["rail_pf"],
         "gate_ratio_1ns": found["gate_ratio_1ns"],
         "detector_kohm": found["detector_kohm"],
@@ -247,6 +254,7 @@ def parameters_file(found, vdd, source):
                                    "resistance": source.resistance, "charge_v": source.charge_v},
             "rail_pf": found["rail_pf"], "gate_ratio_1ns": found["gate_ratio_1ns"],
             "shunt_v": list(found["shunt_v"]), "shunt_a": list(found["shunt_a"]),
+            "reverse_v": list(found["reverse_v"]), "reverse_a": list(found["reverse_a"]),
             "transistor_peak_v": found["peak_rail_v"]}
 
 

@@ -88,40 +88,76 @@ def shunt_curve(rail_v, current_a, top_a=TOP_CURRENT_A):
     return ShuntCurve(voltage=voltage, current=current, on_ohm=on_ohm)
 
 
-def zap(source, rail_capacitance, shunt, coupling_ratio, coupled_s=1e-9, run_s=RUN_S):
-    """Rail voltage of the HBM zap against time, as arrays (time, rail)."""
-    if not 0 < coupling_ratio <= 1.5:
-        raise ModelError(f"the gate's coupling ratio is {coupling_ratio:g}, outside 0 to 1.5")
+def discharge(source, rail_capacitance, phases):
+    """Rail voltage of the HBM source discharging onto the rail, as arrays (time, rail).
+
+    phases is a list of (start, stop, clamp), where clamp gives the clamp's current out of the
+    rail at a rail voltage over that span of time. Each phase starts where the one before ended.
+    """
     if rail_capacitance <= 0:
         raise ModelError(f"the rail capacitance is {rail_capacitance:g} F, which is not positive")
 
-    def derivatives(gate_ratio):
+    def derivatives(clamp):
         def rates(_, state):
-            # dVc/dt = -i / C_hbm, di/dt = (Vc - R_hbm i - V) / L_hbm, dV/dt = (i - I_shunt(g V)) / C_rail
+            # dVc/dt = -i / C_hbm, di/dt = (Vc - R_hbm i - V) / L_hbm, dV/dt = (i - I_clamp(V)) / C_rail
             charge_v, source_a, rail_v = state
-            shunt_a = float(shunt(gate_ratio * rail_v)) if rail_v > 0 else 0.0
             return [-source_a / source.capacitance,
                     (charge_v - source.resistance * source_a - rail_v) / source.inductance,
-                    (source_a - shunt_a) / rail_capacitance]
+                    (source_a - clamp(rail_v)) / rail_capacitance]
         return rates
 
-    # GATE sits at the coupling ratio of the rail for the first coupled_s, the instant at which the
-    # hbm run measures that ratio, and the driver holds it at the rail from then on.
-    # The shunt table is taken with its gate on its drain, so I_full(g V) is the saturation current
-    # of a gate at g V below a drain at V.
     times, rails = [], []
     state = [source.charge_v, 0.0, 0.0]
-    for start, stop, gate_ratio in ((0.0, coupled_s, coupling_ratio), (coupled_s, run_s, 1.0)):
-        solved = solve_ivp(derivatives(gate_ratio), (start, stop), state, method="LSODA", max_step=LONGEST_STEP_S,
+    for start, stop, clamp in phases:
+        solved = solve_ivp(derivatives(clamp), (start, stop), state, method="LSODA", max_step=LONGEST_STEP_S,
                            rtol=1e-6, atol=[1e-3, 1e-9, 1e-6])
         if not solved.success:
             raise ModelError(f"the zap's integration failed between {start:g} and {stop:g} s: {solved.message}")
-        # Each later part starts at the point where the one before ended.
         first = 1 if times else 0
         times.append(solved.t[first:])
         rails.append(solved.y[2][first:])
         state = solved.y[:, -1]
     return np.concatenate(times), np.concatenate(rails)
+
+
+def zap(source, rail_capacitance, shunt, coupling_ratio, coupled_s=1e-9, run_s=RUN_S):
+    """Rail voltage of the HBM zap against time, as arrays (time, rail)."""
+    if not 0 < coupling_ratio <= 1.5:
+        raise ModelError(f"the gate's coupling ratio is {coupling_ratio:g}, outside 0 to 1.5")
+
+    def gate_driven(gate_ratio):
+        # I_clamp(V) = I_full(g V) above VSS
+        return lambda rail_v: float(shunt(gate_ratio * rail_v)) if rail_v > 0 else 0.0
+
+    # GATE sits at the coupling ratio of the rail for the first coupled_s, the instant at which the
+    # hbm run measures that ratio, and the driver holds it at the rail from then on.
+    # The shunt table is taken with its gate on its drain, so I_full(g V) is the saturation current
+    # of a gate at g V below a drain at V.
+    return discharge(source, rail_capacitance,
+                     [(0.0, coupled_s, gate_driven(coupling_ratio)), (coupled_s, run_s, gate_driven(1.0))])
+
+
+def negative_zap(source, rail_capacitance, reverse, run_s=RUN_S):
+    """Rail voltage of an HBM zap of negative charge against time, as arrays (time, rail).
+
+    reverse is the whole clamp's quasi-static current against the rail's depth below VSS. The
+    drain junctions and the shunt's channel, with VDD as its source, carry it whatever GATE does,
+    so the curve needs no coupling phase.
+    """
+    if source.charge_v >= 0:
+        raise ModelError(f"a negative zap needs a negative charge, not {source.charge_v:g} V")
+
+    # I_clamp(V) = -I_reverse(-V) below VSS
+    def reversed_clamp(rail_v):
+        return -float(reverse(-rail_v)) if rail_v < 0 else 0.0
+
+    return discharge(source, rail_capacitance, [(0.0, run_s, reversed_clamp)])
+
+
+def lowest(values):
+    """Smallest value of a waveform."""
+    # V_low = min over t of V(t)
+    return -peak(-np.asarray(values, dtype=float))
 
 
 def peak(values):

@@ -51,7 +51,7 @@ class Zap(unittest.TestCase):
 
     def test_resistor_shunt_follows_the_series_rlc(self):
         # 2.5 Ohm and 1 pF give 2.5 ps, so the rail is the shunt's drop at the current peak:
-        # 2.5 Ohm times 1.3039 A.
+        # 2.5 Ohm times 1.2055 A.
         shunt_ohm = 2.5
         expected = shunt_ohm * series_rlc_peak_current(HBM, shunt_ohm)
         time, rail = equations.zap(HBM, 1e-12, lambda rail_v: rail_v / shunt_ohm, coupling_ratio=1.0)
@@ -82,6 +82,34 @@ class Zap(unittest.TestCase):
             equations.zap(HBM, 0.0, lambda rail_v: rail_v, 1.0)
         with self.assertRaises(ModelError):
             equations.zap(HBM, 1e-12, lambda rail_v: rail_v, 0.0)
+
+
+class NegativeZap(unittest.TestCase):
+
+    def test_resistor_clamp_follows_the_series_rlc(self):
+        # A -2 kV charge into 2.5 Ohm gives the positive zap's rail with its sign turned.
+        source = Source(capacitance=100e-12, inductance=8.9e-6, resistance=1.5e3, charge_v=-2000.0)
+        expected = -2.5 * series_rlc_peak_current(HBM, 2.5)
+        time, rail = equations.negative_zap(source, 1e-12, lambda depth_v: depth_v / 2.5)
+        self.assertAlmostEqual(equations.lowest(rail), expected, delta=abs(expected) * 0.002)
+        self.assertAlmostEqual(time[rail.argmin()], 20.9e-9, delta=1e-9)
+
+    def test_lowest_rail_scales_with_the_clamp(self):
+        source = Source(capacitance=100e-12, inductance=8.9e-6, resistance=1.5e3, charge_v=-2000.0)
+        small = equations.lowest(equations.negative_zap(source, 1e-12, lambda depth_v: depth_v / 2.5)[1])
+        large = equations.lowest(equations.negative_zap(source, 1e-12, lambda depth_v: depth_v / 5.0)[1])
+        self.assertAlmostEqual(large / small, 5.0 / 2.5 * series_rlc_peak_current(HBM, 5.0)
+                               / series_rlc_peak_current(HBM, 2.5), places=3)
+
+    def test_positive_charge_fails(self):
+        with self.assertRaises(ModelError):
+            equations.negative_zap(HBM, 1e-12, lambda depth_v: depth_v / 2.5)
+
+    def test_lowest_and_peak_in_both_orders(self):
+        self.assertEqual(equations.lowest([1.0, -3.0, 2.0]), -3.0)
+        self.assertEqual(equations.lowest([2.0, -3.0, 1.0]), -3.0)
+        with self.assertRaises(ModelError):
+            equations.lowest([])
 
 
 class Fit(unittest.TestCase):
