@@ -245,21 +245,29 @@ def source_straps(shunt, kit):
 
 # layout
 
-def read_layout(gds_path, fingers=FINGERS, gate_width=FINGER_WIDTH_UM / GATES):
-    """The drawn shunt's strips and spines, in um."""
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise ExtractionError(f"{gds_path}: no such GDS")
+def read_cell(gds_path, name, error):
+    """A GDS file's layout and its cell of that name, or the given error where either is missing."""
     import klayout.db as db
 
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise error(f"{gds_path}: no such GDS")
     layout = db.Layout()
     try:
         layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise ExtractionError(f"{gds_path}: {error}") from None
-    cell = layout.cell(CELL)
+    except RuntimeError as problem:
+        raise error(f"{gds_path}: {problem}") from None
+    cell = layout.cell(name)
     if cell is None:
-        raise ExtractionError(f"{gds_path}: no cell {CELL}")
+        raise error(f"{gds_path}: no cell {name}")
+    return layout, cell
+
+
+def read_layout(gds_path, fingers=FINGERS, gate_width=FINGER_WIDTH_UM / GATES):
+    """The drawn shunt's strips and spines, in um."""
+    import klayout.db as db
+
+    layout, cell = read_cell(gds_path, CELL, ExtractionError)
 
     def um(value):
         return value * layout.dbu

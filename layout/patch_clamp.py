@@ -31,6 +31,9 @@ GRID = 0.005
 FARM_HEIGHT = 12.0
 FARM_GAP = 2.0
 
+# shunt current at the peak of the 2 kV zap, for the far-end drop
+ZAP_PEAK = 1.2
+
 # signal wires
 WIRE = 1.0
 DET_TRACK_GAP = 2.0
@@ -99,8 +102,13 @@ vss_bus = (-BUS, BUS_OVERLAP)
 vdd_bus = (row_top - BUS_OVERLAP, row_top + BUS)
 box("TopMetal2", 0, vss_bus[0], row_right, vss_bus[1])
 box("TopMetal2", 0, vdd_bus[0], row_right, vdd_bus[1])
-pin("TopMetal2", "VSS", 0, vss_bus[0], row_right, vss_bus[0] + BUS / 2)
-pin("TopMetal2", "VDD", 0, vdd_bus[1] - BUS / 2, row_right, vdd_bus[1])
+
+# supply pins over the shunt
+# The shunt alone carries the zap, so a supply joined further along a bus adds that bus's
+# resistance to the clamp level.
+shunt_box = placed["patch_shunt"]["box"]
+pin("TopMetal2", "VSS", shunt_box.left, vss_bus[0], shunt_box.right, vss_bus[0] + BUS / 2)
+pin("TopMetal2", "VDD", shunt_box.left, vdd_bus[1] - BUS / 2, shunt_box.right, vdd_bus[1])
 
 # straps from the shorter cells' VDD bands up to the bus
 # TopMetal2 wider than 30 um needs slits, so each strap is a row of bars, and its resistance runs
@@ -202,3 +210,17 @@ print(f"wrote {GDS}: {extent.width():.2f} um by {extent.height():.2f} um")
 for name, ohm in straps.items():
     print(f"VDD strap of {name}: {ohm * 1e3:.1f} mOhm")
 print(f"VSS via farm of patch_enable: {vss_farm_ohm * 1e3:.1f} mOhm")
+
+# far-end join at 27 C
+# A supply joined at the bus's far end, rather than at its pin, sends the zap along the bus from
+# there to the pin's edge, and each bus adds its drop to the clamp level.
+far_end = row_right - shunt_box.right
+far_end_ohm = 0.0
+for name, (bottom, top_edge) in (("VDD", vdd_bus), ("VSS", vss_bus)):
+    ohm = far_end / (top_edge - bottom) * kit.sheet["TopMetal2"]
+    far_end_ohm += ohm
+    squares = far_end / (top_edge - bottom)
+    print(f"{name} bus from its far end to the pin: {far_end:.2f} um of {top_edge - bottom:.1f} um TopMetal2, "
+          f"{squares:.1f} squares, {ohm * 1e3:.0f} mOhm, {ohm * ZAP_PEAK:.2f} V at {ZAP_PEAK:g} A")
+print(f"both buses joined at their far ends: {far_end_ohm * 1e3:.0f} mOhm, "
+      f"{far_end_ohm * ZAP_PEAK:.2f} V at {ZAP_PEAK:g} A")

@@ -1,0 +1,307 @@
+"""LEF abstract of the drawn clamp, and the judge of where its pins lie."""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from extract_shunt import read_cell  # noqa: E402
+
+CELL = "patch_clamp"
+SHUNT = "patch_shunt"
+
+# routing metals by GDS layer, and every routing and cut layer bottom to top, in the kit's LEF names
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+DRAWN_DATATYPE = 0
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# ports, with their LEF direction and use
+PORTS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "EN": ("INPUT", "SIGNAL")}
+SUPPLIES = ["VDD", "VSS"]
+OPEN_PIN = "EN"
+
+# half a database unit, for comparing coordinates
+TOLERANCE = 0.0005
+
+
+class LefError(Exception):
+    """A layout or LEF is missing or garbled, or its abstract is not the clamp's."""
+
+
+@dataclass
+class Macro:
+    name: str
+    size: tuple = None                                  # um, width and height
+    origin: tuple = (0.0, 0.0)
+    klass: str = None
+    pins: dict = field(default_factory=dict)            # name: [(layer, (left, bottom, right, top))]
+    uses: dict = field(default_factory=dict)            # name: USE
+    obstructions: list = field(default_factory=list)    # [(layer, (left, bottom, right, top))]
+
+
+# layout
+
+def read_gds(path):
+    return read_cell(path, CELL, LefError)
+
+
+def shunt_box(layout, top):
+    """The placed shunt's box in the clamp, as (left, bottom, right, top) in um."""
+    boxes = [instance.dbbox() for instance in top.each_inst() if instance.cell.name == SHUNT]
+    if len(boxes) != 1:
+        raise LefError(f"{CELL} places {len(boxes)} instances of {SHUNT}, not one")
+    box = boxes[0]
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def labelled_pins(layout, top):
+    """Each port's pin box in the top cell, the pin shape under its label, by name."""
+    import klayout.db as db
+
+    pins = {}
+    for metal, number in METALS.items():
+        shapes = top.shapes(layout.layer(number, PIN_DATATYPE))
+        for text in top.shapes(layout.layer(number, TEXT_DATATYPE)).each():
+            if not text.is_text():
+                continue
+            name = text.text.string
+            point = db.DPoint(text.text.trans.disp.x, text.text.trans.disp.y) * layout.dbu
+            boxes = [shape.dbbox() for shape in shapes.each() if shape.dbbox().contains(point)]
+            if len(boxes) != 1:
+                raise LefError(f"label {name} on {metal} lies on {len(boxes)} pin shapes, not one")
+            if name not in PORTS:
+                raise LefError(f"label {name} on {metal} is no port of {CELL}")
+            box = boxes[0]
+            pins.setdefault(name, []).append((metal, (box.left, box.bottom, box.right, box.top)))
+    missing = [name for name in PORTS if name not in pins]
+    if missing:
+        raise LefError(f"{CELL} has no labelled pin for {', '.join(missing)}")
+    return pins
+
+
+def abstract(layout, top):
+    """The clamp's macro: its pins as labelled, and every other piece of metal as an obstruction."""
+    import klayout.db as db
+
+    extent = top.dbbox()
+    macro = Macro(name=CELL, size=(extent.width(), extent.height()), origin=(-extent.left, -extent.bottom),
+                  klass="BLOCK", pins=labelled_pins(layout, top))
+    macro.uses = {name: PORTS[name][1] for name in macro.pins}
+
+    # obstructions, metal by metal, with each pin box left to its pin
+    for metal, number in METALS.items():
+        region = db.Region()
+        for datatype in (DRAWN_DATATYPE, PIN_DATATYPE):
+            region += db.Region(top.begin_shapes_rec(layout.layer(number, datatype)))
+        for boxes in macro.pins.values():
+            for layer, box in boxes:
+                if layer == metal:
+                    region -= db.Region(db.DBox(*box).to_itype(layout.dbu))
+        pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
+        for polygon in pieces.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if not polygon.is_box():
+                raise LefError(f"{metal} has a shape that is not Manhattan near {box}")
+            macro.obstructions.append((metal, (box.left, box.bottom, box.right, box.top)))
+    return macro
+
+
+# LEF
+
+def number(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def rectangle(box):
+    return "RECT " + " ".join(number(value) for value in box) + " ;"
+
+
+def write_lef(macro, path, source):
+    # LEF coordinates are the layout's, and ORIGIN moves its lower left corner to the placement point.
+    lines = [f"# Generated by layout/lef.py from {source}; do not edit.",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {macro.name}",
+             f"  CLASS {macro.klass} ;",
+             f"  ORIGIN {number(macro.origin[0])} {number(macro.origin[1])} ;",
+             f"  FOREIGN {macro.name} 0 0 ;",
+             f"  SIZE {number(macro.size[0])} BY {number(macro.size[1])} ;",
+             "  SYMMETRY X Y ;"]
+    for name, (direction, use) in PORTS.items():
+        boxes = macro.pins[name]
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for layer, box in boxes:
+            lines += [f"      LAYER {layer} ;", f"        {rectangle(box)}"]
+        lines += ["    END", f"  END {name}"]
+    lines.append("  OBS")
+    for metal in METALS:
+        boxes = [box for layer, box in macro.obstructions if layer == metal]
+        if boxes:
+            lines.append(f"    LAYER {metal} ;")
+            lines += [f"      {rectangle(box)}" for box in sorted(boxes)]
+    lines += ["  END", f"END {macro.name}", "", "END LIBRARY", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def read_lef(path):
+    """The one macro of a LEF file of the kind write_lef writes; any other statement is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no such LEF")
+    macro, pin, layer, state = None, None, None, "library"
+    for count, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        where = f"{path}:{count}"
+
+        def statement(length):
+            if len(words) != length or words[-1] != ";":
+                raise LefError(f"{where}: {line!r} is not a {words[0]} statement")
+            return words[1:-1]
+
+        def numbers(length):
+            try:
+                return [float(value) for value in statement(length)]
+            except ValueError:
+                raise LefError(f"{where}: {line!r} has a figure that is not a number") from None
+
+        if state == "library" and words[0] in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"):
+            statement(3)
+        elif state == "library" and words[0] == "MACRO" and len(words) == 2 and macro is None:
+            macro, state = Macro(name=words[1]), "macro"
+        elif state == "library" and words == ["END", "LIBRARY"] and macro is not None:
+            state = "ended"
+
+        # macro
+        elif state == "macro" and words[0] == "CLASS":
+            macro.klass = statement(3)[0]
+        elif state == "macro" and words[0] == "ORIGIN":
+            macro.origin = tuple(numbers(4))
+        elif state == "macro" and words[0] in ("FOREIGN", "SYMMETRY") and len(words) > 2 and words[-1] == ";":
+            pass
+        elif state == "macro" and words[0] == "SIZE" and len(words) == 5 and words[2] == "BY":
+            words = [words[0], words[1], words[3], words[4]]
+            macro.size = tuple(numbers(4))
+        elif state == "macro" and words[0] == "PIN" and len(words) == 2:
+            pin, state = words[1], "pin"
+            if pin in macro.pins:
+                raise LefError(f"{where}: pin {pin} twice")
+            macro.pins[pin] = []
+        elif state == "macro" and words == ["OBS"]:
+            state = "obstruction"
+        elif state == "macro" and words == ["END", macro.name]:
+            state = "library"
+
+        # pin
+        elif state == "pin" and words[0] in ("DIRECTION", "SHAPE"):
+            statement(3)
+        elif state == "pin" and words[0] == "USE":
+            macro.uses[pin] = statement(3)[0]
+        elif state == "pin" and words == ["PORT"]:
+            state = "port"
+        elif state == "pin" and words == ["END", pin]:
+            state = "macro"
+
+        # geometry
+        elif state in ("port", "obstruction") and words[0] == "LAYER":
+            layer = statement(3)[0]
+        elif state in ("port", "obstruction") and words[0] == "RECT" and layer is not None:
+            x1, y1, x2, y2 = numbers(6)
+            box = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+            if box[2] - box[0] < TOLERANCE or box[3] - box[1] < TOLERANCE:
+                raise LefError(f"{where}: {line!r} has no area")
+            if state == "port":
+                macro.pins[pin].append((layer, box))
+            else:
+                macro.obstructions.append((layer, box))
+        elif state in ("port", "obstruction") and words == ["END"]:
+            state, layer = ("pin" if state == "port" else "macro"), None
+        else:
+            raise LefError(f"{where}: {line!r} is not understood here")
+
+    if macro is None:
+        raise LefError(f"{path}: no MACRO")
+    if state not in ("library", "ended"):
+        raise LefError(f"{path}: macro {macro.name} is not ended")
+    if macro.size is None:
+        raise LefError(f"{path}: macro {macro.name} has no SIZE")
+    return macro
+
+
+# judge
+
+def overlaps(first, second):
+    return (min(first[2], second[2]) - max(first[0], second[0]) > TOLERANCE
+            and min(first[3], second[3]) - max(first[1], second[1]) > TOLERANCE)
+
+
+def judge(macro, shunt):
+    """What is wrong with where the macro's pins lie, as a list of sentences; empty when nothing is.
+
+    The buses run along the row above and below the cells, so a supply pin lies within the shunt's
+    extent when it lies within the shunt's columns. EN is open from above when nothing on a layer
+    over its own, obstruction or another pin, covers any of it.
+    """
+    problems = []
+    if macro.name != CELL:
+        problems.append(f"the macro is {macro.name}, not {CELL}")
+    for name in PORTS:
+        if not macro.pins.get(name):
+            problems.append(f"pin {name} has no rectangle")
+    for layer, _ in macro.obstructions + [pair for boxes in macro.pins.values() for pair in boxes]:
+        if layer not in STACK:
+            problems.append(f"layer {layer} is not a routing or cut layer of the kit")
+
+    # supply pins over the shunt
+    for name in SUPPLIES:
+        for layer, box in macro.pins.get(name, []):
+            if box[0] < shunt[0] - TOLERANCE or box[2] > shunt[2] + TOLERANCE:
+                problems.append(f"{name} pin on {layer} runs from x = {box[0]:g} to {box[2]:g} um, "
+                                f"past the shunt's {shunt[0]:g} to {shunt[2]:g} um")
+
+    # EN open from above
+    others = [(f"pin {name}", pair) for name, boxes in macro.pins.items() if name != OPEN_PIN for pair in boxes]
+    others += [("an obstruction", pair) for pair in macro.obstructions]
+    for layer, box in macro.pins.get(OPEN_PIN, []):
+        if layer not in STACK:
+            continue
+        for what, (other_layer, other) in others:
+            if other_layer in STACK and STACK.index(other_layer) > STACK.index(layer) and overlaps(box, other):
+                problems.append(f"{what} on {other_layer} covers {OPEN_PIN}'s pin on {layer} at "
+                                f"{', '.join(f'{value:g}' for value in box)}")
+    return problems
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("lef")
+    options = parser.parse_args(arguments)
+    try:
+        layout, top = read_gds(options.gds)
+        macro = abstract(layout, top)
+        write_lef(macro, options.lef, options.gds)
+        problems = judge(read_lef(options.lef), shunt_box(layout, top))
+    except LefError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"error: {options.lef}: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    pins = ", ".join(f"{name} on {macro.pins[name][0][0]}" for name in PORTS)
+    print(f"wrote {options.lef}: {macro.size[0]:.2f} um by {macro.size[1]:.2f} um, pins {pins}, "
+          f"{len(macro.obstructions)} obstruction rectangles")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
