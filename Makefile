@@ -9,9 +9,9 @@ export PDK_ROOT
 PCELL_LOCK ?= /tmp/patch_sg13g2_pcells.lock
 KLAYOUT := flock $(PCELL_LOCK) env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all gds extract picture plots results sim zap test signoff check crossings sweep clean
+.PHONY: all gds extract lef picture plots results sim zap test signoff check crossings sweep ratings clean
 
-all: extract
+all: extract lef
 
 # drawn cells, each on its own, then the whole clamp from them
 gds:
@@ -26,9 +26,14 @@ extract: gds
 	signoff extract layout/patch_shunt_magic.toml patch_shunt
 	python3 layout/extract_shunt.py build/gds/patch_shunt.gds build/extracted/patch_shunt.spice build/shunt/patch_shunt.spice
 
-# layout pictures for the documentation
-picture: gds
+# abstract of the whole clamp, with its supply pins over the shunt
+lef: gds
+	python3 layout/lef.py build/gds/patch_clamp.gds build/lef/patch_clamp.lef
+
+# layout pictures and the LEF's pins for the documentation
+picture: gds lef
 	$(KLAYOUT) layout/picture.py
+	python3 -m plots.pins build/lef/patch_clamp.lef doc/patch_clamp_pins.png
 	PICTURE_GDS=build/gds/patch_clamp.gds PICTURE_PNG=doc/patch_clamp_layout.png PICTURE_TOP_METALS=shown \
 	  $(KLAYOUT) layout/picture.py
 
@@ -98,7 +103,7 @@ crossings: all
 	CROSSINGS_JOBS=$(CROSSINGS_JOBS) sh crossings/document.sh build/crossings > doc/crossings.rst; \
 	exit $$status
 
-# peak rail against zap level, model and transistors, once and outside CI
+# peak rail against zap level of each polarity, model and transistors, once and outside CI
 # signoff's rows judge the 2 kV zap, so their misses at other levels don't stop the sweep. The
 # sweep fails only when a figure is missing, and writes its table and plot whatever it finds.
 SWEEP_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
@@ -110,7 +115,33 @@ sweep: all
 	-signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/sweep/model > build/sweep/model.log 2>&1
 	-signoff sim $(CONFIG) hbm --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --at zap_v=1000,2000,3000,4000 \
 	  --out build/sweep/hbm > build/sweep/hbm.log 2>&1
+	-signoff sim $(CONFIG) hbm_negative --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) \
+	  --at zap_v=-1000,-2000,-3000,-4000 --out build/sweep/hbm_negative > build/sweep/hbm_negative.log 2>&1
 	python3 -m model.sweep build/sweep doc/sweep.rst doc/sweep.png
+
+# HBM levels and pulse curves at every corner on the drawn cells, once and outside CI
+# signoff's rows judge the 2 kV zap, so their misses at other levels don't stop the run. The
+# writer fails when any figure is missing, at any level or corner.
+RATINGS_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+RATINGS_LEVELS := 500,1000,1500,2000,2500,3000,3500,4000
+RATINGS_NEGATIVE_LEVELS := -500,-1000,-1500,-2000,-2500,-3000,-3500,-4000
+RATINGS_JOBS ?= 2
+
+ratings: all
+	rm -rf build/ratings
+	mkdir -p build/ratings
+	-signoff sim $(CONFIG) hbm --corner $(RATINGS_CORNERS) --samples 0 -j $(RATINGS_JOBS) --at zap_v=$(RATINGS_LEVELS) \
+	  --out build/ratings/hbm > build/ratings/hbm.log
+	-signoff sim $(CONFIG) hbm_negative --corner $(RATINGS_CORNERS) --samples 0 -j $(RATINGS_JOBS) \
+	  --at zap_v=$(RATINGS_NEGATIVE_LEVELS) --out build/ratings/hbm_negative > build/ratings/hbm_negative.log
+	-signoff sim $(CONFIG) hbm_powered --corner $(RATINGS_CORNERS) --samples 0 -j $(RATINGS_JOBS) --at zap_v=$(RATINGS_LEVELS) \
+	  --out build/ratings/hbm_powered > build/ratings/hbm_powered.log
+	-signoff sim ratings/ratings.toml tlp --corner $(RATINGS_CORNERS) --samples 0 -j $(RATINGS_JOBS) \
+	  --out build/ratings/tlp > build/ratings/tlp.log
+	-signoff sim ratings/ratings.toml vftlp --corner $(RATINGS_CORNERS) --samples 0 -j $(RATINGS_JOBS) \
+	  --out build/ratings/vftlp > build/ratings/vftlp.log
+	python3 -m plots.pulse build/ratings/tlp build/ratings/vftlp doc/tlp.png doc/vftlp.png
+	python3 -m plots.ratings build/ratings doc/ratings.rst doc/datasheet.rst
 
 clean:
 	rm -rf build

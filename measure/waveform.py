@@ -8,6 +8,17 @@ class WaveformError(Exception):
     """A waveform file is missing, empty or garbled."""
 
 
+def finite(text, where):
+    """A finite number from its text, or an error that says where the text came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise WaveformError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise WaveformError(f"{where}: {text!r} is not finite")
+    return value
+
+
 def read_table(path, scale="time"):
     """Return (names, columns) of one wrdata table; the first column is the scale, time unless named."""
     path = Path(path)
@@ -27,13 +38,7 @@ def read_table(path, scale="time"):
         if len(fields) != len(names):
             raise WaveformError(f"{path}, line {number}: {len(fields)} fields where {len(names)} are named")
         for column, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise WaveformError(f"{path}, line {number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise WaveformError(f"{path}, line {number}: {field!r} is not finite")
-            column.append(value)
+            column.append(finite(field, f"{path}, line {number}"))
 
     # ngspice can write one time point twice where it cuts its step, and the later sample stands.
     swept = columns[0]

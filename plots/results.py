@@ -16,6 +16,15 @@ def markers(name=""):
             f".. end of {prefix}results table")
 
 
+def replace_between(text, begin, end, body, what):
+    """A document's text with the lines between two marker comments replaced by body's lines."""
+    if begin not in text or end not in text:
+        raise ResultsError(f"no markers of the {what}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n\n" + "\n".join(body) + "\n\n" + end + tail
+
+
 # units of each quantity, smallest first, each 1,000 of the one before
 LADDERS = [
     ["ps", "ns", "us", "ms", "s"],
@@ -208,16 +217,12 @@ def main(arguments):
     begin, end = markers(name)
 
     try:
-        text = datasheet.read_text()
-        if begin not in text or end not in text:
-            raise ResultsError(f"{datasheet}: no markers of the {name or 'main'} results table")
-        head, rest = text.split(begin, 1)
-        _, tail = rest.split(end, 1)
-        body = table(configurations, runs, plain)
+        text = replace_between(datasheet.read_text(), begin, end, table(configurations, runs, plain),
+                               f"{name or 'main'} results table in {datasheet}")
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    datasheet.write_text(head + begin + "\n\n" + "\n".join(body) + "\n\n" + end + tail)
+    datasheet.write_text(text)
     print(f"wrote the {name or 'main'} results table of {datasheet}")
     return 0
 
