@@ -19,11 +19,11 @@ Pins
      - Allowed range
    * - VDD
      - supply
-     - the protected rail, a TopMetal2 bus along the top edge
+     - the protected rail, a TopMetal2 pin over the shunt on the top bus
      - 3.0 to 3.6 V
    * - VSS
      - supply
-     - ground, a TopMetal2 bus along the bottom edge
+     - ground, a TopMetal2 pin under the shunt on the bottom bus
      - 0 V
    * - EN
      - input, Metal4
@@ -81,6 +81,49 @@ With the 2 kV source switched onto a rail held at VDD through 100 Ohm, the rail 
 Every positive zap that sets the hold is also a brown-out of the tag. The shunt holds the rail near 0.9 V until the hold ends, while the supply delivers (VDD - 0.9 V)/100 Ohm into it. The lowest rail after a 2 kV zap was 0.90 V at tt, 0.96 V at slow_cold, 0.95 V at slow_hot, 0.85 V at fast_cold and 0.84 V at fast_hot, and the rail was back within 1 % of VDD 5.0, 3.4, 3.0, 7.9 and 7.3 us after the zap (hbm_powered bench on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
 
 A negative zap of 2 kV takes a powered rail to -3.71 V at tt, -3.75 V at slow_cold and -3.69 V at fast_hot. The supply's recovery after it is itself a fast edge, so the clamp fires as on a fast power-up and holds the rail near 0.9 V until its hold ends. The rail is back within 1 % of VDD 4.3 us (slow_cold), 5.9 us (tt) and 7.9 us (fast_hot) after the zap (hbm_powered bench at zap_v = -2000 on the drawn cells, signoff sim). This is a brown-out of the tag, which must tolerate it.
+
+ESD ratings
+-----------
+
+The clamp's ratings are taken from transistor runs at every corner on the drawn cells. An HBM level is rated where the rail stays within 5.0 V at every corner, and at or above -5.0 V for a negative zap, at that level and at every level below it. The levels run are 0.5 to 4.0 kV in steps of 0.5 kV, for a positive and a negative zap on the unpowered rail and for a positive zap on a rail held at VDD through 100 Ohm. No level above 4.0 kV was run, so none is rated. The TLP and VF-TLP figures are the currents at which each curve reaches 5.0 V, and the VF-TLP overshoot is the peak rail of a pulse against its quasi-static rail at 1 A, each at the corner where it is worst. The ESD ratings document gives the rail at each level and corner.
+
+.. ratings table, written by make ratings (plots/ratings.py) from its last run
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rating
+     - Value
+     - Worst corner
+   * - HBM, positive zap on the unpowered rail, peak rail within 5.0 V
+     - 3.0 kV
+     - slow_hot
+   * - HBM, negative zap on the unpowered rail, lowest rail at or above -5.0 V
+     - 2.5 kV
+     - slow_hot
+   * - HBM, positive zap on the powered rail, peak rail within 5.0 V
+     - 3.0 kV
+     - slow_hot
+   * - TLP current at 5.0 V, 100 ns pulses
+     - 2.03 A
+     - slow_hot
+   * - VF-TLP current at 5.0 V, 5 ns pulses
+     - 2.03 A
+     - slow_hot
+   * - VF-TLP overshoot at 1 A, peak against quasi-static rail
+     - 1.32 V
+     - slow_hot
+   * - VF-TLP current at which the peak rail reaches 5.0 V, 5 ns pulses
+     - 1.28 A
+     - slow_hot
+
+These figures come from the last run of ``make ratings``, which ran the three HBM benches from 0.5 kV to 4.0 kV in steps of 0.5 kV, and the TLP and VF-TLP benches, at each of tt, slow_cold, slow_hot, fast_cold and fast_hot, on the netlists that signoff/patch.toml configures, the extractions of the four drawn cells. In its output, signoff marks every run "configured".
+
+.. end of ratings table
+
+These figures are simulated clamp levels under the 5.0 V criterion, and they cover the pair VDD to VSS only. They are neither HBM classes nor failure currents. The kit's device models have no breakdown, no snapback and no self-heating, so the shunt conducts as a gate-driven channel at every level and no run can show a device failing. The kit's junction model turns linear above 2 mA a device, and that linear part sets how much of a negative zap the shunt's drain junctions carry.
+
+EN is a pin of the macro, not of the package. If EN is bonded to a test pad, that pad needs its own protection, which these ratings do not cover.
 
 Results
 -------
@@ -356,7 +399,7 @@ Curves
 
 .. image:: sweep.png
 
-The peak rail against the zap level, from the model and from the transistors at 1, 2, 3 and 4 kV. The sweep and its table are in the sweep document.
+The peak rail against the zap level, from the model and from the transistors at 1, 2, 3 and 4 kV, and the lowest rail of a negative zap at the same levels. For the negative zap the model takes the whole clamp's reverse I-V below VSS from a run of its own, in which the drain junctions and the shunt's channel with VDD as its source carry the current. The model agrees with the transistors within 0.4 % for the positive zap and 0.6 % for the negative one at every corner (make sweep on the drawn cells). The sweep and its tables are in the sweep document.
 
 .. image:: ramp.png
 
@@ -366,12 +409,25 @@ A 10 us supply ramp to 3.6 V through 100 Ohm. The shunt draws well under a nanoa
 
 The shunt alone with its gate on the rail, forced from 17 V through 4 Ohm. This I-V is what the model takes as the shunt's conduction.
 
+Pulse curves
+------------
+
+.. image:: tlp.png
+
+The TLP curve shows the current that 100 ns pulses with 10 ns edges drive from a 50 Ohm source into the unpowered rail, with EN floating, against the rail averaged over 70 to 90 % of each pulse. The rail reaches 5.0 V at 2.03 A at slow_hot, 2.39 A at tt and 2.75 A at fast_cold. Above about 5.5 V the curves bend towards more current, because the kit's hv NMOS model adds a drain-to-bulk current from impact ionisation in the shunt's fingers. That is not a snapback, which the models do not have.
+
+.. image:: vftlp.png
+
+The VF-TLP curves show the same quasi-static rail for 5 ns pulses with 100 ps edges, together with the peak rail of each pulse. The peak comes at the top of the rising edge, while only C_gc drives GATE. At 1 A it stands 1.32 V above the quasi-static rail at slow_hot (4.40 V against 3.08 V), 1.13 V at tt and 0.99 V at fast_cold. The peak rail reaches 5.0 V at 1.28 A at slow_hot, 1.61 A at tt and 1.93 A at fast_cold, while the quasi-static rail does so at 2.03, 2.39 and 2.75 A, as in the TLP curve. A pulse source with faster edges gives a higher peak, by about 85 mV at 50 V and tt for a 70 ps ramp in place of 100 ps.
+
+All these figures and both curves come from the same ``make ratings`` run as the ratings table, on the drawn cells at each corner, and the ESD ratings document gives slow_cold and fast_hot too.
+
 Layout
 ------
 
 .. image:: patch_clamp_layout.png
 
-The four cells sit in one row between a VSS bus along the bottom edge and a VDD bus along the top, each 12 um of TopMetal2 and each a pin of the clamp. From left to right they are the shunt, the driver, the enable gate and the detector. The shunt, the enable gate and the detector are mirrored, so that the shunt's gate stub faces the driver's GATE pin and the DET and EN pins face the driver across a 6 um channel. GATE runs on Metal5, DET and EN on Metal4, and DET crosses over the enable gate to the detector. EN's pin is on Metal4 in that channel. The top's wires add about 14 fF to DET, 2 fF to GATE and 4 fF to EN.
+The four cells sit in one row between a VSS bus along the bottom edge and a VDD bus along the top, each 14 um of TopMetal2, 12 um beyond the cells and 2 um over their own supply bands. Each bus is a pin of the clamp over the shunt only (Integration). From left to right they are the shunt, the driver, the enable gate and the detector. The shunt, the enable gate and the detector are mirrored, so that the shunt's gate stub faces the driver's GATE pin and the DET and EN pins face the driver across a 6 um channel. GATE runs on Metal5, DET and EN on Metal4, and DET crosses over the enable gate to the detector. EN's pin is on Metal4 in that channel. The top's wires add about 14 fF to DET, 2 fF to GATE and 4 fF to EN.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +463,64 @@ The four cells sit in one row between a VSS bus along the bottom edge and a VDD 
      -
      -
 
-The strap resistances are calculated by the top script at 27 C from the drawn TopMetal2 bars and via farms and the kit's sheet and via resistances. They are about 15 % higher at 70 C and stay below 20 mOhm at every corner. Only the shunt's strap carries the zap, and it adds 2.4 mOhm to the shunt's own 65.6 mOhm of drain and source bus. The buses carry the other cells' currents of a few milliamperes at most, so the supply should be joined to them at the shunt's end, or along their length. Every cell and the whole clamp pass the kit's DRC deck with no violation and match their schematics in LVS.
+The strap resistances are calculated by the top script at 27 C from the drawn TopMetal2 bars and via farms and the kit's sheet and via resistances. They are about 15 % higher at 70 C and stay below 20 mOhm at every corner. Only the shunt's strap carries the zap, and it adds 2.4 mOhm to the shunt's own 65.6 mOhm of drain and source bus. The rest of each bus carries the other cells' currents of a few milliamperes at most, and the supply is joined at the pins over the shunt. Every cell and the whole clamp pass the kit's DRC deck with no violation and match their schematics in LVS.
+
+Integration
+-----------
+
+.. image:: patch_clamp_pins.png
+
+The clamp is a block, and its LEF abstract ``build/lef/patch_clamp.lef`` is written from the drawn GDS by ``make lef``. It is 388.95 um by 95.00 um. The VDD and VSS buses run the whole length of the row, but only the shunt carries the zap, so the supply pins cover the shunt's part of the buses and nothing more. Every other piece of metal, the rest of both buses included, is an obstruction. EN's pin is on Metal4 in the channel between the driver and the enable gate, with no obstruction above it, so a router reaches it with a via from Metal5.
+
+The table gives the pins in the macro's placement frame, with its lower left corner at 0, 0. The LEF keeps the layout's coordinates and places them with ORIGIN 0 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - x (um)
+     - y (um)
+     - Use
+   * - VDD
+     - TopMetal2
+     - 0 to 102.09
+     - 89 to 95
+     - power, the outer 6 um of the VDD bus over the shunt
+   * - VSS
+     - TopMetal2
+     - 0 to 102.09
+     - 0 to 6
+     - ground, the outer 6 um of the VSS bus under the shunt
+   * - EN
+     - Metal4
+     - 255.24 to 255.74
+     - 16.3 to 20.3
+     - input, open from above
+
+Join the supply to VDD and VSS at their pins. A supply joined further along a bus sends the zap through that bus to the shunt. Each bus is 14 um of TopMetal2, and from the far end of the row to the pin's edge it runs 286.86 um, or 20.5 squares. At the kit's typical 0.011 Ohm per square that is 225 mOhm a bus at 27 C, and 451 mOhm for VDD and VSS together. At the 1.2 A peak of a 2 kV zap the two buses drop 0.54 V, which adds to the clamp level that the protected circuit sees. The cost grows in proportion to the bus between the join and the pin's edge. These figures are calculated by the top script from the drawn bus and the kit's sheet resistance, and they are about 15 % higher at 70 C. No row simulates a join away from the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply joined at
+     - Bus between join and pin (um)
+     - Added resistance at 27 C (mOhm)
+     - Added drop at 1.2 A (V)
+   * - the pins, over the shunt
+     - 0
+     - 0
+     - 0
+   * - the far end, VDD or VSS alone
+     - 286.86
+     - 225
+     - 0.27
+   * - the far end, VDD and VSS
+     - 286.86 each
+     - 451
+     - 0.54
+
+The lef check of the clamp's sign-off configuration judges the abstract's size, that each pin lies on its own net's metal and that all metal lies under a pin or an obstruction. A test of the LEF script judges where the pins lie. It fails unless every VDD and VSS rectangle lies within the shunt's columns and nothing on a layer above Metal4 covers EN's pin.
 
 1.2 V variant
 -------------

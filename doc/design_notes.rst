@@ -348,3 +348,18 @@ The hold does not let go on a stiff supply
 ------------------------------------------
 
 The powered rows are judged with the supply behind 100 Ohm. With 1 Ohm or 3 Ohm at tt, and 10 Ohm at fast_hot, the lv clamp stays on after a 2 kV zap, with the rail at 0.90 V and 0.30 A in the shunt at tt, and DET held at 0 V by the detector reset (scratch copies of lv_hbm_powered). The reset lets DET go only once the supply lets the rail fall below about two NMOS thresholds, and a stiff supply never does. The 3.3 V clamp has the same hold. With 10 Ohm it holds the rail at 1.38 V to the end of the run at tt and fast_hot, with 30 Ohm it lets go after 4.7 us at tt and 13.6 us at fast_hot, and with 1 Ohm the hold never sets and the rail is back within 0.54 us (scratch copies of hbm_powered on the drawn cells). No row covers a supply below 100 Ohm, and the hold's release was not changed. The design review lists the case as open.
+
+Ratings and pulse tests
+-----------------------
+
+The ratings run (``make ratings``, at 8 jobs) took the three HBM benches from 0.5 to 4.0 kV at every corner on the drawn cells. The rail first leaves 5.0 V at slow_hot in every case, at 3.5 kV with 5.14 V on the unpowered rail, at -3.0 kV with -5.53 V, and at 3.5 kV with 5.11 V on the powered rail. The ratings are therefore 3.0 kV, 2.5 kV and 3.0 kV (ESD ratings document). A 500 V zap on the powered rail is too small to set the hold at four corners. The rail there peaks at 4.57 to 4.79 V, highest at slow_cold, with one or two rail maxima after the current peak, and the clamp lets go after about 1.05 us with no brown-out (hbm_powered in the same run).
+
+signoff sim refused the tlp and vftlp benches at five corners in one call, because neither deck uses the corner's supply and a bench with no row has nowhere to give the reason. Each bench now has a row in ratings/ratings.toml, whose reason says that the pulses land on an unpowered rail. The row asks that the quasi-static rail reach 5.0 V no sooner than the 1.21 A peak of the 2 kV zap, since a clamp that did could not meet the zap's own row.
+
+A VF-TLP run of this kind on the drawn clamp at tt had given a peak of 3.86 V at 0.95 A against 2.67 V quasi-static. The vftlp bench gives 3.77 V at 0.947 A against 2.66 V. The peak did not move with the time step, the integration method or the solver's step control, and the schematic gives 3.72 V. It moves with the edge. A linear ramp of 125 ps gives 3.69 V, of 80 ps 3.83 V and of 70 ps 3.86 V, so the earlier run most likely had a faster edge. The deck's edge is a linear ramp over the whole 100 ps, 80 ps from 10 to 90 %, and it says so (vftlp at tt, scratch runs).
+
+Above about 5.5 V the pulse curves bend towards more current. The kit's hv NMOS model has impact ionisation switched on, and the shunt's fingers draw a drain-to-bulk current beside the channel current, 8 mA at 4.23 V, 0.13 A at 5.70 V and 0.41 A at 6.29 V at tt (scratch runs of the tlp deck, and one finger on its own). This is the model's substrate current and not a snapback, which the models do not have. It lies above the 5.0 V criterion, so it moves no rating.
+
+The peak rail of a VF-TLP pulse comes at the top of the 100 ps edge, while only C_gc drives GATE, and it passes 5.0 V at a much lower current than the quasi-static rail does. The vftlp bench therefore also prints peak_current_5v_a, and the ratings table takes its worst corner.
+
+The model's sweep covers the negative zap with the whole clamp's reverse I-V below VSS, from a 20 us ramp of the unpowered clamp to -20 V through 4 Ohm (model_reverse). It agrees with the hbm_negative bench within 0.02 % at every corner and level but one, fast_cold at -1 kV, where it is 0.60 % less deep (make sweep). The reverse I-V is quasi-static and holds no coupling phase, since the drain junctions and the shunt's channel with VDD as its source carry the current whatever GATE does.

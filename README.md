@@ -1,6 +1,6 @@
 # PATCH
 
-PATCH is a pair of power-rail ESD clamp macros for battery-less sensor tags on IHP SG13G2, one for each of the tag's two rails. PATCH protects the 3.3 V rail and is built from sg13_hv devices. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. PATCH_LV protects the 1.2 V core rail, whose sg13_lv gate oxide is less than a third as thick, and holds it at or below 2.5 V through the same zap with the same four blocks in sg13_lv. PATCH is drawn, extracted and signed off. PATCH_LV is simulated on its schematic, with junction areas and estimated wire loads, and is not drawn yet. The datasheet for integrators is `doc/datasheet.rst`.
+PATCH is a pair of power-rail ESD clamp macros for battery-less sensor tags on IHP SG13G2, one for each of the tag's two rails. PATCH protects the 3.3 V rail and is built from sg13_hv devices. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. Simulated on its drawn cells at every corner, PATCH keeps the rail within 5.0 V up to 3.0 kV for a positive zap and 2.5 kV for a negative one on an unpowered rail, and up to 3.0 kV for a positive zap on a powered rail, and the rail of 100 ns TLP pulses reaches 5.0 V at 2.03 A (`make ratings`). These are simulated clamp levels for the VDD-to-VSS pair, not HBM classes or failure currents. PATCH_LV protects the 1.2 V core rail, whose sg13_lv gate oxide is less than a third as thick, and holds it at or below 2.5 V through the same zap with the same four blocks in sg13_lv. PATCH is drawn, extracted and signed off. PATCH_LV is simulated on its schematic, with junction areas and estimated wire loads, and is not drawn yet. The datasheet for integrators is `doc/datasheet.rst`.
 
 An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. On a powered rail a differentiator answers the slope of a zap and INV3 its level, a reset holds DET low while the zap current flows, and the shunt is let go once, about one detector RC after the current has gone. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
 
@@ -20,8 +20,8 @@ An RC detector watches the rail. On a nanosecond edge its node DET lags the rail
 
 | Port | Direction | Function | Allowed range |
 |---|---|---|---|
-| VDD | supply, TopMetal2 bus along the top edge | the protected rail | 3.0 to 3.6 V, 0 to 70 C |
-| VSS | supply, TopMetal2 bus along the bottom edge | its ground | |
+| VDD | supply, TopMetal2 pin over the shunt on the top bus | the protected rail | 3.0 to 3.6 V, 0 to 70 C |
+| VSS | supply, TopMetal2 pin under the shunt on the bottom bus | its ground | |
 | EN | input, Metal4 | driven low, disables the clamp for IDDQ test; floating or driven to VDD, enables it | low at most 0.4 V, high at VDD; a negative clamp catches EN about 0.5 V below VSS; wiring at most 50 fF |
 | VDD of PATCH_LV | supply, not drawn yet | the protected 1.2 V core rail | 1.08 to 1.32 V, 0 to 70 C |
 | VSS of PATCH_LV | supply, not drawn yet | its ground | |
@@ -49,9 +49,11 @@ Each block is one hand-written SPICE subcircuit in `ip/`, and `ip/patch_clamp.sp
 
 ## Layout
 
-Each block is drawn by a short KLayout script in `layout/` that places the kit's PCells, and `layout/patch_clamp.py` places the four cells in one row between a VSS bus and a VDD bus of TopMetal2. `layout/extract_shunt.py` writes the shunt's extracted netlist, with each finger under its schematic name, the strap and spine resistances computed from the drawn widths, and Magic's capacitances. The other cells are simulated from Magic's extraction.
+Each block is drawn by a short KLayout script in `layout/` that places the kit's PCells, and `layout/patch_clamp.py` places the four cells in one row between a VSS bus and a VDD bus of TopMetal2. `layout/extract_shunt.py` writes the shunt's extracted netlist, with each finger under its schematic name, the strap and spine resistances computed from the drawn widths, and Magic's capacitances. The other cells are simulated from Magic's extraction. The VDD and VSS pins cover the shunt's part of the buses only, and `layout/lef.py` writes the clamp's LEF abstract from its GDS, with those pins, EN's Metal4 pin and obstructions over the rest. signoff's lef check of signoff/patch_clamp.toml judges it, and a test of the LEF script fails unless every supply pin lies within the shunt's columns and nothing above Metal4 covers EN.
 
 ![Layout of the whole clamp](doc/patch_clamp_layout.png)
+
+![Pins of the LEF abstract](doc/patch_clamp_pins.png)
 
 | Cell | Size | Area | Wiring | DRC | LVS |
 |---|---|---|---|---|---|
@@ -103,7 +105,7 @@ All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ra
 | enable_gate_settle (enable gate alone), released EN to 0.9·vdd | at most 1,000 us | 531 us | slow_hot | extracted |
 | clamp_window (whole clamp), shunt on-time after a 10 ns edge | at least 450 ns | 2,557 ns | slow_hot | flat extraction of the whole clamp |
 
-The project's own rows cover the enable pin, the powered rail, the negative zap, the carrier ripple, the release of the detector and the model's own figure, which the specification's rows leave untested. The model's parameters come from block runs on the same extracted cells at each corner, and the peak rail against the zap level from 0.5 to 4 kV is in `doc/sweep.rst`, made by `make sweep` outside CI before this driver. At 4 kV the rail passed 5.0 V at tt and the slow corners, in the model and the transistors alike.
+The project's own rows cover the enable pin, the powered rail, the negative zap, the carrier ripple, the release of the detector and the model's own figure, which the specification's rows leave untested. The model's parameters come from block runs on the same extracted cells at each corner, and the peak rail against the zap level from 0.5 to 4 kV of each polarity is in `doc/sweep.rst`, made by `make sweep` outside CI on the present cells. The model takes the negative zap from the whole clamp's reverse I-V and agrees with the transistors within 0.6 % at −1 to −4 kV, and within 0.4 % for the positive zap at 1 to 4 kV. At 4 kV the rail passed 5.0 V at tt and the slow corners, in the model and the transistors alike.
 
 Five planted faults are caught in the same run, and one is not:
 
@@ -119,6 +121,22 @@ Five planted faults are caught in the same run, and one is not:
 `signoff/pending` holds that one miss. The driver that holds a powered rail lets the rail recover from its hold only as fast as INV2's resistor lets N2 follow it, so the window no longer depends on the detector alone and stays above 450 ns with the cut. The design notes give the runs.
 
 Note that ngspice models channel conduction only, with no snapback or breakdown, so every figure describes the shunt as a gate-driven channel.
+
+## Ratings
+
+One run of `make ratings`, outside CI, gave these figures on the drawn cells at every corner, and wrote `doc/ratings.rst` and the datasheet's ratings table. An HBM level is rated where the rail stays within 5.0 V at every corner at that level and every level below it, in 0.5 kV steps up to 4.0 kV. Each row's worst corner was slow_hot.
+
+| Rating | Value |
+|---|---|
+| HBM, positive zap on the unpowered rail | 3.0 kV (5.14 V at 3.5 kV) |
+| HBM, negative zap on the unpowered rail | 2.5 kV (−5.53 V at −3.0 kV) |
+| HBM, positive zap on a rail held at VDD through 100 Ohm | 3.0 kV (5.11 V at 3.5 kV) |
+| TLP, 100 ns, current at which the rail reaches 5.0 V | 2.03 A |
+| VF-TLP, 5 ns, current at which the quasi-static rail reaches 5.0 V | 2.03 A |
+| VF-TLP, 5 ns, current at which the peak rail reaches 5.0 V | 1.28 A |
+| VF-TLP overshoot at 1 A, peak against quasi-static rail | 1.32 V |
+
+The kit's models have no breakdown, snapback or self-heating, and its junction model is linear above 2 mA a device, which sets the drain junctions' share of a negative zap. EN is a macro pin, and a test pad that it is bonded to needs its own protection. The pulse benches' rows in ratings/ratings.toml, that each curve reach 5.0 V no sooner than the 1.21 A peak of the 2 kV zap, were met at every corner in the same run.
 
 ## Results of PATCH_LV
 
@@ -172,6 +190,9 @@ The planted fault fault_lv_quarter_shunt, the lv shunt at a quarter of its width
 | model | command bench: the block runs below, decks of the driver's own devices (INV1's NMOS and INV3's PMOS thresholds, INV2's pull-up and load), shunt_iv and hbm, the model's fit and integration | model_peak_v, transistor_peak_v, error_pct, and the model's hold, recovery, release and standby |
 | model_rail | a 100 mV, 1 ns ramp onto the unpowered clamp, for the model | rail_pf |
 | model_detector | the detector with its rail at vdd and DET at 0 V, then both ramped together, for the model | detector_kohm and its capacitance |
+| model_reverse | the unpowered clamp forced below VSS from −20 V through 4 Ohm, for the model's negative zap | its reverse I–V table |
+| tlp | 100 ns pulses with 10 ns edges from a 50 Ohm source onto the unpowered rail, EN floating, 21 levels from 10 to 210 V, each from a discharged clamp | rail_v_NN and current_a_NN averaged over 70 to 90 % of each pulse, and tlp_current_5v_a from `measure/pulse.py` |
+| vftlp | the same with 5 ns pulses and 100 ps edges | rail_v_NN, current_a_NN and peak_v_NN of each pulse, and vftlp_current_5v_a and overshoot_1a_v from `measure/pulse.py` |
 
 PATCH_LV's benches are the decks above with the prefix lv_, on patch_lv_clamp and the same HBM source: lv_hbm, lv_hbm_negative, lv_window, lv_ramp, lv_step (150 mV in place of 400 mV), lv_standby, lv_hbm_powered, lv_disable, lv_enable_settle and lv_hbm_powerdown. Their finger loops read the count in `benches/lv_fingers.inc`, which a test holds equal to the lv shunt's fingers. The post step `measure/settled.py` gives lv_step's late_shunt_ua, lv_hbm_powered's release_us, lv_window's on_ns and release_us and lv_disable's off_ns, each against the shunt's settled current.
 
@@ -187,7 +208,7 @@ PATCH_LV's benches are the decks above with the prefix lv_, on patch_lv_clamp an
 - The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
 - EN edges are hard for the simulator. Every bench runs with KLU and a truncation error tolerance of 1, without which enable_toggle stopped at EN's rising edge at some corners once the cells were extracted. It runs at the five corners and the five crossings of their ranges.
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap.
-- The supply buses are the clamp's pins and carry only the other cells' currents, so the supply should be joined to them at the shunt's end or along their length.
+- The supply pins cover the shunt's part of the buses only. A supply joined at the far end of the row adds 225 mOhm a bus, 0.54 V at 1.2 A for VDD and VSS together, by the top script's calculation at 27 C, and no row simulates it.
 
 ## Use
 
@@ -202,4 +223,4 @@ Run the tests, then every sign-off configuration whole, PATCH_LV's signoff/patch
 
     make check
 
-`make sim BENCH=window CORNER=slow_cold` runs one bench at one corner, and `make sim CONFIG=signoff/patch_lv.toml BENCH=lv_window CORNER=slow_cold` one of PATCH_LV. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corner ranges and writes `doc/crossings.rst`, and `make sweep` writes the model's sweep to `doc/sweep.rst`. `make plots` and `make picture` draw the datasheet's curves and layout pictures, and `make results` writes the datasheet's two results tables from the last whole run.
+`make sim BENCH=window CORNER=slow_cold` runs one bench at one corner, and `make sim CONFIG=signoff/patch_lv.toml BENCH=lv_window CORNER=slow_cold` one of PATCH_LV. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corner ranges and writes `doc/crossings.rst`, and `make sweep` writes the model's sweep to `doc/sweep.rst`. `make ratings` runs the HBM levels of each case and the pulse benches at every corner on the drawn cells, and writes `doc/ratings.rst`, the datasheet's ratings table and its pulse curves. `make lef` writes the clamp's LEF abstract, `build/lef/patch_clamp.lef`, from its GDS with the VDD and VSS pins over the shunt, and `make all` builds it too. `make plots` and `make picture` draw the datasheet's curves and layout pictures, and `make results` writes the datasheet's two results tables from the last whole run.
