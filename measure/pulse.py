@@ -109,7 +109,11 @@ def worst(by_corner, lowest):
 
 def figures(folder, bench):
     """The figures of one run of the tlp or the vftlp bench."""
-    points = read_points(Path(folder) / "run.log", POINT_NAMES[bench])
+    return figures_of(read_points(Path(folder) / "run.log", POINT_NAMES[bench]), bench)
+
+
+def figures_of(points, bench):
+    """The figures of the tlp or the vftlp bench from its points, as read_points gives them."""
     rails, currents = points["rail_v"], points["current_a"]
     results = {f"{bench}_current_5v_a": current_at_rail(rails, currents)}
     if bench == "vftlp":

@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure.pulse import CRITERION_V, OVERSHOOT_CURRENT_A, POINT_NAMES, figures, read_points, worst
+from measure.pulse import CRITERION_V, OVERSHOOT_CURRENT_A, POINT_NAMES, figures_of, read_points, worst
 from measure.waveform import WaveformError
 from plots.datasheet import CORNERS, SIZE, save
 
@@ -25,8 +25,8 @@ def curves(folder, bench):
     """{corner: (points, figures)} of one bench at each plotted corner."""
     found = {}
     for corner in CORNERS:
-        run = run_folder(folder, bench, corner)
-        found[corner] = read_points(run / "run.log", POINT_NAMES[bench]), figures(run, bench)
+        points = read_points(run_folder(folder, bench, corner) / "run.log", POINT_NAMES[bench])
+        found[corner] = points, figures_of(points, bench)
     return found
 
 

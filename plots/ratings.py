@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from measure.pulse import worst
 from measure.waveform import WaveformError, finite
 from plots.results import CORNERS, ResultsError, replace_between, significant
 
@@ -210,9 +211,7 @@ def pulse_figures(runs, pulse):
 
 def pulse_worst(pulse, found):
     """The worst corner and its figure, the first of the corners on a tie."""
-    pick = min if pulse.worst == "lowest" else max
-    corner = pick(CORNERS, key=lambda name: found[name])
-    return corner, found[corner]
+    return worst({corner: found[corner] for corner in CORNERS}, pulse.worst == "lowest")
 
 
 def kilovolts(level):
