@@ -128,7 +128,7 @@ EN is a pin of the macro, not of the package. If EN is bonded to a test pad, tha
 Results
 -------
 
-Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs in 1,210 s. Five of these configurations ended SIGNOFF PASS, as did PATCH_LV's. signoff/patch.toml ended SIGNOFF OPEN, because its planted fault fault_detector_resistor is no longer caught and is listed as open, while every one of its rows was met. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row. Each figure is given in the unit of its row's limit.
+Every row of the six sign-off configurations is shown at each corner where it is judged, with the worst figure there (the worst of ten mismatch samples for finger_balance_mismatch). The figures come from one whole run of CI on a clean clone, ``make check`` at 8 jobs in 1,026 s. Five of these configurations ended SIGNOFF PASS, as did PATCH_LV's. signoff/patch.toml ended SIGNOFF OPEN, because its planted fault fault_detector_resistor is no longer caught and is listed as open, while every one of its rows was met. "extracted" marks a figure simulated on the drawn cells: Magic's extraction of the detector, the enable gate and the driver, and the extraction script's netlist of the shunt with its named fingers and bus ladder. The row clamp_window is simulated on Magic's flat extraction of the whole clamp. "model" marks the Python model's figures, whose parameters the model bench takes from block runs on the same extracted cells at each corner. The specification's rows are those without a cell name, the project's own rows follow them, and a cell's own configuration is named after its row. Each figure is given in the unit of its row's limit.
 
 .. results table, written by make results (plots/results.py) from the last whole run
 
@@ -551,7 +551,7 @@ PATCH_LV protects the tag's 1.2 V core rail, whose sg13_lv gate oxide is 2.24 nm
      - 0 C, 70 C
      - high (long RC window)
 
-PATCH_LV is not drawn yet, so every figure below is simulated on its schematic, with the kit's junction areas and estimated wire loads and bus resistances. The table comes from the same CI run, in which ``signoff run signoff/patch_lv.toml`` ended SIGNOFF PASS in 155 s. The shunt's leakage at fast_hot is some microamperes, so the step, the powered release, the window and the disable rows judge the shunt against its settled current plus 1 uA. A positive zap on a powered rail sets the hold as in PATCH and leaves the rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) until it lets go, at most 6.0 us after the zap (lv_hbm_powered, min_rail_v and release_us, in the same CI run). This brown-out of the core rail is deeper than that of the 3.3 V rail, because an lv NMOS threshold is lower.
+PATCH_LV is not drawn yet, so every figure below is simulated on its schematic, with the kit's junction areas and estimated wire loads and bus resistances. The table comes from the same CI run, in which ``signoff run signoff/patch_lv.toml`` ended SIGNOFF PASS in 132 s. The shunt's leakage at fast_hot is some microamperes, so the step, the powered release, the window and the disable rows judge the shunt against its settled current plus 1 uA. A positive zap on a powered rail sets the hold as in PATCH and leaves the rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) until it lets go, at most 6.0 us after the zap (lv_hbm_powered, min_rail_v and release_us, in the same CI run). This brown-out of the core rail is deeper than that of the 3.3 V rail, because an lv NMOS threshold is lower.
 
 .. lv results table, written by make results (plots/results.py) from the last whole run
 

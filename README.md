@@ -69,7 +69,7 @@ Areas and wiring are the figures of each cell's own configuration in the CI run 
 
 ## Results
 
-All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs in 1,210 s, 1,328 s for the whole run. signoff/patch.toml took 860 s of that and signoff/patch_lv.toml 155 s. signoff/patch_clamp.toml passed its lef check in the same run. Five configurations of PATCH and that of PATCH_LV ended SIGNOFF PASS, and signoff/patch.toml ended SIGNOFF OPEN on one open fault (below), with every row met. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
+All figures come from one whole run of CI (`.ci/run`) on a clean clone, which ran `make check` at 8 jobs in 1,026 s, 1,135 s for the whole run. signoff/patch.toml took 714 s of that and signoff/patch_lv.toml 132 s. signoff/patch_clamp.toml passed its lef check in the same run. Five configurations of PATCH and that of PATCH_LV ended SIGNOFF PASS, and signoff/patch.toml ended SIGNOFF OPEN on one open fault (below), with every row met. Every row is simulated on the drawn cells, the shunt from its extraction script and the other three cells from Magic's extraction. The worst corner is shown, and the datasheet gives every corner. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 3.6 V, 0 and 70 C, long RC).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ The kit's models have no breakdown, snapback or self-heating, and its junction m
 
 ## Results of PATCH_LV
 
-signoff/patch_lv.toml holds the variant's own rows, with its own five corners and no locked part: tt (1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 1.32 V, 0 and 70 C, long RC). Every row is simulated on the schematic. The figures come from the same CI run, in which signoff/patch_lv.toml ended SIGNOFF PASS in 155 s, and the worst corner is shown.
+signoff/patch_lv.toml holds the variant's own rows, with its own five corners and no locked part: tt (1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C, short RC) and fast_cold and fast_hot (ff, 1.32 V, 0 and 70 C, long RC). Every row is simulated on the schematic. The figures come from the same CI run, in which signoff/patch_lv.toml ended SIGNOFF PASS in 132 s, and the worst corner is shown.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
