@@ -118,7 +118,7 @@ Five planted faults are caught in the same run, and one is not:
 | fault_shunt_layout | one finger's drain via stack left out | the shunt's LVS |
 | fault_detector_resistor | the same cut, in signoff/patch.toml | not caught: hbm_window stays at 1,269 ns (slow_cold) to 4,508 ns (fast_cold) |
 
-`signoff/pending` holds that one miss. The driver that holds a powered rail lets the rail recover from its hold only as fast as INV2's resistor lets N2 follow it, so the window no longer depends on the detector alone and stays above 450 ns with the cut. The design notes give the runs.
+`signoff/pending` holds that one miss. The driver that holds a powered rail lets the rail recover from its hold only as fast as INV2's resistor lets N2 follow it, so the window no longer depends on the detector alone and stays above 450 ns with the cut. A shorter memory on N2 would catch the cut, but it lets a 200 V zap on a powered rail pass 5.0 V, so the driver keeps its memory. The design notes give the runs of this and three other driver changes.
 
 Note that ngspice models channel conduction only, with no snapback or breakdown, so every figure describes the shunt as a gate-driven channel.
 
