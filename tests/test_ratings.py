@@ -100,6 +100,10 @@ class Log(unittest.TestCase):
         path.write_text(text)
         return path
 
+    def assert_unread(self, text):
+        with self.assertRaises(RatingsError):
+            read_log(self.write(text), "hbm")
+
     def test_runs_and_mark_are_read(self):
         runs, mark = read_log(CASE_RUN / "hbm_negative.log", "hbm_negative")
         self.assertEqual(mark, "configured")
@@ -128,32 +132,22 @@ class Log(unittest.TestCase):
             zap_grid({key: {"min_rail_v": figures["peak_rail_v"]} for key, figures in runs.items()}, NEGATIVE)
 
     def test_garbled_figure_fails(self):
-        path = self.write("hbm tt zap_v=500.0: peak_rail_v=1.5g45, ring_count=0\n"
-                          "Not a sign-off. Configured netlists; runs in x/spec\n")
-        with self.assertRaises(RatingsError):
-            read_log(path, "hbm")
+        self.assert_unread("hbm tt zap_v=500.0: peak_rail_v=1.5g45, ring_count=0\n"
+                           "Not a sign-off. Configured netlists; runs in x/spec\n")
 
     def test_figure_that_is_no_number_fails(self):
-        path = self.write("hbm tt zap_v=500.0: peak_rail_v=nan\nNot a sign-off. Configured netlists; runs in x/spec\n")
-        with self.assertRaises(RatingsError):
-            read_log(path, "hbm")
+        self.assert_unread("hbm tt zap_v=500.0: peak_rail_v=nan\nNot a sign-off. Configured netlists; runs in x/spec\n")
 
     def test_unknown_line_fails(self):
-        path = self.write("hbm tt zap_v=500.0: peak_rail_v=1.5945\ntimestep too small at tt\n"
-                          "Not a sign-off. Configured netlists; runs in x/spec\n")
-        with self.assertRaises(RatingsError):
-            read_log(path, "hbm")
+        self.assert_unread("hbm tt zap_v=500.0: peak_rail_v=1.5945\ntimestep too small at tt\n"
+                           "Not a sign-off. Configured netlists; runs in x/spec\n")
 
     def test_log_without_its_closing_line_fails(self):
-        path = self.write("hbm tt zap_v=500.0: peak_rail_v=1.5945\n")
-        with self.assertRaises(RatingsError):
-            read_log(path, "hbm")
+        self.assert_unread("hbm tt zap_v=500.0: peak_rail_v=1.5945\n")
 
     def test_run_printed_twice_fails(self):
-        path = self.write("hbm tt zap_v=500.0: peak_rail_v=1.5945\nhbm tt zap_v=500.0: peak_rail_v=1.6\n"
-                          "Not a sign-off. Configured netlists; runs in x/spec\n")
-        with self.assertRaises(RatingsError):
-            read_log(path, "hbm")
+        self.assert_unread("hbm tt zap_v=500.0: peak_rail_v=1.5945\nhbm tt zap_v=500.0: peak_rail_v=1.6\n"
+                           "Not a sign-off. Configured netlists; runs in x/spec\n")
 
     def test_missing_log_fails(self):
         with self.assertRaises(RatingsError):
