@@ -272,7 +272,7 @@ With the detector resistor cut to a tenth, the present driver still holds the sh
 Four further attempts were made to let the window follow the detector again, so that the cut fails hbm_window. Each was judged by the window bench at slow_cold on a scratch copy that simulates the driver's schematic, with the detector's schematic too where the cut was applied, and the other cells extracted.
 
 1. A release path lifted N2 at the end of a hold. Two 8 um PMOS in series, gated by N1 and by a memory node, ran from VDD to N2, and a 10 um PMOS gated by the memory joined the detector follow. The memory node sat on a 1 pF MIM to VDD, was pulled down by a 1 um NMOS gated by N1 during the hold and restored through 876 kOhm of rhigh. Uncut, the window grew from 2.94 to 3.12 us. N1 falls slowly at the end of a hold, from 0.90 V at 1.5 us to 0.03 V at 2.4 us, because INV1's pull-down conducts only once DET creeps within about 0.2 V of the 0.96 V rail. The memory had decayed before N1 was low enough for the path to conduct.
-2. The memory was restored instead by a 0.3/10 um PMOS gated by GATE, so it lasts until the shunt lets go, with a 2 um NMOS and a 0.3 pF MIM. Uncut, the rail rose from 1.38 to 2.99 V within 0.2 us at the end of the hold, and the window fell to 2.33 us. With the cut, N1 rose only to about 0.71 V, since DET rises before INV1 sets, so the memory fell only to about 0.49 V and never armed the path. The window was 1.34 us. A 10 um NMOS and a 0.15 pF MIM gave 1.27 us, with N1 at about 0.64 V.
+2. The memory was restored instead by a 0.3/10 um PMOS gated by GATE, so it lasts until the shunt lets go, with the 1 um NMOS and the 1 pF MIM of the first attempt. Uncut, the rail rose from 1.38 to 2.99 V within 0.2 us at the end of the hold, and the window fell to 2.33 us. With the cut the window was 1.38 us. A 2 um NMOS and a 0.3 pF MIM gave 1.34 us. N1 rose only to about 0.71 V, since DET rises before INV1 sets, so the memory fell only to about 0.49 V and never armed the path. A 10 um NMOS and a 0.15 pF MIM gave 1.27 us, with N1 at about 0.64 V.
 3. A 1 um CMOS inverter of N1 gated the INV1 hold in place of N2, to make INV1 a latch. With the cut the window was 1.26 us and N1 rose only to about 0.60 V. On the 1 V rail that the fired shunt leaves, the inverter and the 1/2 um hold are below threshold and do not regenerate.
 4. INV2's resistor at about a third, 80 kOhm with the same MIM, shortens N2's memory to 0.24 us. The cut then gave 433 ns and would be caught. The same driver let the 200 V zap on a powered rail peak at 5.36 V at slow_cold against 4.59 V with the present resistor, which fails hbm_powered_200v (hbm_powered bench at 200 V, same copy). This weakens the clamp, so it was not kept.
 
