@@ -1,7 +1,7 @@
 PATCH power-rail ESD clamp
 ==========================
 
-PATCH is a 3.3 V power-rail ESD clamp macro for IHP SG13G2, built from sg13_hv devices only. It sits between VDD and VSS next to the supply pad of a battery-less sensor tag. An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small, and the shunt stays off. A zap can also land on a rail that a supply already holds at VDD, as on a tag in a reader's field, and the clamp holds that rail within 5.0 V too and lets it go once the zap has passed. In standby the clamp draws about a nanowatt.
+PATCH is a 3.3 V power-rail ESD clamp macro for IHP SG13G2, built from sg13_hv devices only. It sits between VDD and VSS next to the supply pad of a battery-less sensor tag. An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On the specification's 10 us ramp, or a step, the lag stays small and the shunt stays off. A ramp of 5 us fires it at the fast corners. A zap can also land on a rail that a supply already holds at VDD, as on a tag in a reader's field, and the clamp holds that rail within 5.0 V too at the five corners (Known limits) and lets it go once the zap has passed. In standby the clamp draws about a nanowatt.
 
 .. image:: zap.png
 
@@ -76,16 +76,16 @@ Zap on a powered rail
 
 On a powered rail DET and N2 sit at the settled rail, so the lag that fires the driver on an unpowered rail is not there at first. Two paths fire the shunt instead. A differentiator from the rail answers the slope of a fast zap within the first nanosecond and drives GATE through a second 200 um PMOS. INV3's PMOS answers the level of a slower one, once the rail rises a PMOS threshold above N2, which follows the rail only through INV2's 240 kOhm resistor. While the shunt carries the zap, GATE stands above two NMOS thresholds and a reset device holds DET at 0 V, so INV1 holds the shunt on until about one detector RC after the zap current has gone. The rail then recovers as fast as INV2's resistor lets N2 follow it, and DET is tied to the rail meanwhile, so the shunt lets go once. EN low keeps the reset off, and the disabled clamp lets go within 200 ns as before.
 
-With the 2 kV source switched onto a rail held at VDD through 100 Ohm, the rail peaks within the first nanosecond, at 4.44 V at slow_cold to 4.78 V at fast_hot, shows no maxima after the current peak, and is back within 1 % of VDD 2.95 us (slow_hot) to 7.94 us (fast_cold) after the zap (hbm_powered bench on the drawn cells, each corner). The smallest level has a row of its own, hbm_powered_200v, because a 200 V zap is too small to set the hold and was once left unclamped. INV3 then regulates the rail a threshold above N2, and the rail peaks at 4.55 V (slow_hot) to 4.75 V (fast_cold) (hbm_powered bench at zap_v = 200 on the drawn cells, signoff sim at each corner). Levels between were run on scratch copies of the schematic only. From 200 V to 2 kV the rail peaked at 4.24 to 4.89 V over the five corners, highest at 700 V at slow_cold. The hbm_powered bench is not a latch-up test, because ngspice has no parasitic thyristor.
+With the 2 kV source switched onto a rail held at VDD through 100 Ohm, the rail peaks within the first nanosecond, at 4.44 V at slow_cold to 4.78 V at fast_hot, shows no maxima after the current peak, and is back within 1 % of VDD 2.95 us (slow_hot) to 7.94 us (fast_cold) after the zap (hbm_powered bench on the drawn cells, each corner). The smallest level has a row of its own, hbm_powered_200v, because a 200 V zap is too small to set the hold and was once left unclamped. INV3 then regulates the rail a threshold above N2, and the rail peaks at 4.55 V (slow_hot) to 4.75 V (fast_cold) (hbm_powered bench at zap_v = 200 on the drawn cells, signoff sim at each corner). Levels between were run on scratch copies of the schematic only. From 200 V to 2 kV the rail peaked at 4.24 to 4.89 V over the five corners, highest at 700 V at slow_cold. With slow transistors at 3.3 or 3.6 V, or typical ones at 3.6 V, a zap of about 500 V takes the rail above 5.0 V. The hbm_powered bench is not a latch-up test, because ngspice has no parasitic thyristor.
 
 Every positive zap that sets the hold is also a brown-out of the tag. The shunt holds the rail near 0.9 V until the hold ends, while the supply delivers (VDD - 0.9 V)/100 Ohm into it. The lowest rail after a 2 kV zap was 0.90 V at tt, 0.96 V at slow_cold, 0.95 V at slow_hot, 0.85 V at fast_cold and 0.84 V at fast_hot, and the rail was back within 1 % of VDD 5.0, 3.4, 3.0, 7.9 and 7.3 us after the zap (hbm_powered bench on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
 
-A negative zap of 2 kV takes a powered rail to -3.71 V at tt, -3.75 V at slow_cold and -3.69 V at fast_hot. The supply's recovery after it is itself a fast edge, so the clamp fires as on a fast power-up and holds the rail near 0.9 V until its hold ends. The rail is back within 1 % of VDD 4.3 us (slow_cold), 5.9 us (tt) and 7.9 us (fast_hot) after the zap (hbm_powered bench at zap_v = -2000 on the drawn cells, signoff sim). This is a brown-out of the tag, which must tolerate it.
+A negative zap of 2 kV takes a powered rail to -3.71 V at tt, -3.75 V at slow_cold and -3.69 V at fast_hot. The supply's recovery after it is itself a fast edge, so the clamp fires as on a fast power-up and holds the rail near 0.9 V until its hold ends. The rail is back within 1 % of VDD 4.3 us (slow_cold), 5.9 us (tt) and 7.9 us (fast_hot) after the zap (hbm_powered bench at zap_v = -2000 on the drawn cells, signoff sim). At fast_cold it takes longer than 7.9 us. This is a brown-out of the tag, which must tolerate it.
 
 ESD ratings
 -----------
 
-The clamp's ratings are taken from transistor runs at every corner on the drawn cells. An HBM level is rated where the rail stays within 5.0 V at every corner, and at or above -5.0 V for a negative zap, at that level and at every level below it. The levels run are 0.5 to 4.0 kV in steps of 0.5 kV, for a positive and a negative zap on the unpowered rail and for a positive zap on a rail held at VDD through 100 Ohm. No level above 4.0 kV was run, so none is rated. The TLP and VF-TLP figures are the currents at which each curve reaches 5.0 V, and the VF-TLP overshoot is the peak rail of a pulse against its quasi-static rail at 1 A, each at the corner where it is worst. The ESD ratings document gives the rail at each level and corner.
+The clamp's ratings are taken from transistor runs at every corner on the drawn cells. An HBM level is rated where the rail stays within 5.0 V at every corner, and at or above -5.0 V for a negative zap, at that level and at every level below it. The levels run are 0.5 to 4.0 kV in steps of 0.5 kV, for a positive and a negative zap on the unpowered rail and for a positive zap on a rail held at VDD through 100 Ohm. No level above 4.0 kV was run, so none is rated. The powered rating holds at the five corners only. With slow transistors at 3.3 or 3.6 V, or typical ones at 3.6 V, a powered zap of a few hundred volts takes the rail above 5.0 V. The TLP and VF-TLP figures are the currents at which each curve reaches 5.0 V, and the VF-TLP overshoot is the peak rail of a pulse against its quasi-static rail at 1 A, each at the corner where it is worst. The ESD ratings document gives the rail at each level and corner.
 
 .. ratings table, written by make ratings (plots/ratings.py) from its last run
 
@@ -732,11 +732,11 @@ PATCH_LV is not drawn yet, so every figure below is simulated on its schematic, 
 Known limits
 ------------
 
-- Both clamps can stay on after a zap on a rail that a stiff supply holds. With the supply behind 10 Ohm the 3.3 V clamp held the rail at 1.38 V to the end of a 20 us tail at tt and fast_hot, and PATCH_LV stayed on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot (scratch copies of the powered-zap benches). The detector reset lets DET go only once the supply lets the rail fall below about two NMOS thresholds. The powered rows hold the supply behind 100 Ohm, as a tag's rectifier does, and no row covers a stiffer one.
+- Both clamps can stay on after a zap or a fast power-up on a rail that a stiff supply holds. With the supply behind 10 Ohm the 3.3 V clamp held the rail at 1.38 V to the end of a 20 us tail at tt and fast_hot, and PATCH_LV stayed on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot (scratch copies of the powered-zap benches). The detector reset lets DET go only once the supply lets the rail fall below about two NMOS thresholds. The powered rows hold the supply behind 100 Ohm, as a tag's rectifier does, and no row covers a stiffer one.
 
 - ngspice models channel conduction only, with no snapback or breakdown. Every figure describes the shunt as a gate-driven channel, and the parasitic bipolar action of a real NMOS under a zap is not simulated.
 - The clamp is specified for a 2 kV zap. At 4 kV the rail passes 5.0 V at tt and at the slow corners, in the model and the transistors alike (sweep document).
-- A supply that rises in nanoseconds through a low impedance fires the clamp, which holds the rail near 0.9 V and lets it go once, within the window_release figure in the results.
-- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail while it lasts, and the rail creeps up as N2 follows it. The highest rail seen on the scratch runs was 4.89 V, at 700 V and slow_cold.
+- A supply that rises in nanoseconds, or ramps in a few microseconds, fires the clamp. Behind 100 Ohm it holds the rail near 0.9 V and lets it go once, within the window_release figure in the results. Behind a stiffer supply it can stay on, as after a zap. A 10 ns rise through 10 Ohm left it on at tt and fast_hot, a 2 us ramp through 1 Ohm at tt and the fast corners, and a 5 us one at the fast corners. Through 30 Ohm it let go later than 10 us at fast_hot (scratch copies of the window and ramp benches).
+- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail while it lasts, and the rail creeps up as N2 follows it. At the five corners the highest rail seen on the scratch runs was 4.89 V, at 700 V and slow_cold. With slow transistors at 3.3 or 3.6 V, or typical ones at 3.6 V, it passes 5.0 V (scratch copies of hbm_powered at 500 V on the drawn cells).
 - A positive zap on a powered rail that sets the hold leaves the rail at 0.84 to 0.96 V for 3 to 8 us, a brown-out of the tag (Zap on a powered rail).
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap (hbm_powerdown).

@@ -1,8 +1,8 @@
 # PATCH
 
-PATCH is a pair of power-rail ESD clamp macros for battery-less sensor tags on IHP SG13G2, one for each of the tag's two rails. PATCH protects the 3.3 V rail and is built from sg13_hv devices. It holds the rail at or below 5.0 V through a 2 kV HBM zap, on an unpowered rail and on one that a supply holds at VDD, stays off on supply ramps, steps and a carrier ripple, and draws about a nanowatt in standby. Simulated on its drawn cells at every corner, PATCH keeps the rail within 5.0 V up to 3.0 kV for a positive zap and 2.5 kV for a negative one on an unpowered rail, and up to 3.0 kV for a positive zap on a powered rail, and the rail of 100 ns TLP pulses reaches 5.0 V at 2.03 A (`make ratings`). These are simulated clamp levels for the VDD-to-VSS pair, not HBM classes or failure currents. PATCH_LV protects the 1.2 V core rail, whose sg13_lv gate oxide is less than a third as thick, and holds it at or below 2.5 V through the same zap with the same four blocks in sg13_lv. PATCH is drawn, extracted and signed off. PATCH_LV is simulated on its schematic, with junction areas and estimated wire loads, and is not drawn yet. The datasheet for integrators is `doc/datasheet.rst`.
+PATCH is a pair of power-rail ESD clamp macros for battery-less sensor tags on IHP SG13G2, one for each of the tag's two rails. PATCH protects the 3.3 V rail and is built from sg13_hv devices. It holds the rail at or below 5.0 V through a 2 kV HBM zap on an unpowered rail, and at the five corners on one that a supply holds at VDD. It stays off on the specification's supply ramp and steps and on a carrier ripple, and draws about a nanowatt in standby. Simulated on its drawn cells at every corner, PATCH keeps the rail within 5.0 V up to 3.0 kV for a positive zap and 2.5 kV for a negative one on an unpowered rail, and up to 3.0 kV for a positive zap on a powered rail at the five corners, and the rail of 100 ns TLP pulses reaches 5.0 V at 2.03 A (`make ratings`). These are simulated clamp levels for the VDD-to-VSS pair, not HBM classes or failure currents. PATCH_LV protects the 1.2 V core rail, whose sg13_lv gate oxide is less than a third as thick, and holds it at or below 2.5 V through the same zap with the same four blocks in sg13_lv. PATCH is drawn, extracted and signed off. PATCH_LV is simulated on its schematic, with junction areas and estimated wire loads, and is not drawn yet. The datasheet for integrators is `doc/datasheet.rst`.
 
-An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On a supply ramp or step the lag stays small and the shunt stays off. On a powered rail a differentiator answers the slope of a zap and INV3 its level, a reset holds DET low while the zap current flows, and the shunt is let go once, about one detector RC after the current has gone. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
+An RC detector watches the rail. On a nanosecond edge its node DET lags the rail, a three-inverter driver lifts the gate of a 2,500 um NMOS shunt, and the shunt carries the zap from VDD to VSS as a gate-driven channel. On the specification's 10 us ramp, or a step, the lag stays small and the shunt stays off. A ramp of 5 us fires it at the fast corners. On a powered rail a differentiator answers the slope of a zap and INV3 its level, a reset holds DET low while the zap current flows, and the shunt is let go once, about one detector RC after the current has gone. Pin EN held low keeps the detector idle and the shunt released for IDDQ test. A floating EN means enabled, and the enable gate brings a released EN back to the rail.
 
 ```
   VDD ───┬──────────────┬─────────────────────┬────────────────┐
@@ -124,7 +124,7 @@ Note that ngspice models channel conduction only, with no snapback or breakdown,
 
 ## Ratings
 
-One run of `make ratings`, outside CI, gave these figures on the drawn cells at every corner, and wrote `doc/ratings.rst` and the datasheet's ratings table. An HBM level is rated where the rail stays within 5.0 V at every corner at that level and every level below it, in 0.5 kV steps up to 4.0 kV. Each row's worst corner was slow_hot.
+One run of `make ratings`, outside CI, gave these figures on the drawn cells at every corner, and wrote `doc/ratings.rst` and the datasheet's ratings table. An HBM level is rated where the rail stays within 5.0 V at every corner at that level and every level below it, in 0.5 kV steps up to 4.0 kV. Each row's worst corner was slow_hot. The powered rating holds at the five corners only. With slow transistors at 3.3 or 3.6 V, or typical ones at 3.6 V, a powered zap of a few hundred volts takes the rail above 5.0 V (Known limits).
 
 | Rating | Value |
 |---|---|
@@ -198,13 +198,13 @@ PATCH_LV's benches are the decks above with the prefix lv_, on patch_lv_clamp an
 
 ## Known limits
 
-- Both clamps can stay on after a zap on a rail that a stiff supply holds. With the supply behind 10 Ohm the 3.3 V clamp held the rail at 1.38 V to the end of a 20 us tail at tt and fast_hot, and PATCH_LV stayed on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot (scratch copies of the powered-zap benches). The powered rows hold the supply behind 100 Ohm, as a tag's rectifier does, and no row covers a stiffer one.
+- Both clamps can stay on after a zap or a fast power-up on a rail that a stiff supply holds. With the supply behind 10 Ohm the 3.3 V clamp held the rail at 1.38 V to the end of a 20 us tail at tt and fast_hot, and PATCH_LV stayed on at 1 and 3 Ohm at tt and at 10 Ohm at fast_hot (scratch copies of the powered-zap benches). The powered rows hold the supply behind 100 Ohm, as a tag's rectifier does, and no row covers a stiffer one.
 
-- A supply that rises in nanoseconds through a low impedance makes the clamp fire. It holds the rail near 0.9 V and lets it go once, after up to the window_release figure above.
+- A supply that rises in nanoseconds, or ramps in a few microseconds, fires the clamp. Behind 100 Ohm it holds the rail near 0.9 V and lets it go once, within the window_release figure above. Behind a stiffer supply it can stay on, as after a zap. A 10 ns rise through 10 Ohm left it on at tt and fast_hot, a 2 us ramp through 1 Ohm at tt and the fast corners, and a 5 us one at the fast corners. Through 30 Ohm it let go later than 10 us at fast_hot (scratch copies of the window and ramp benches).
 - A positive zap on a powered rail that sets the hold leaves a brown-out. The shunt holds the rail at 0.84 V (fast_hot) to 0.96 V (slow_cold) while the supply delivers (VDD - 0.9 V)/100 Ohm into it, and the rail is back within 1 % of VDD 3.0 to 7.9 us after the zap (hbm_powered bench at 2 kV on the drawn cells, min_rail_v and release_us, signoff sim at each corner).
 - PATCH_LV's hold leaves the core rail at 0.38 V (fast_hot) to 0.53 V (slow_cold) for up to 6.0 us after a positive zap on a powered rail (lv_hbm_powered, in the CI run above).
-- A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap (datasheet).
-- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. The highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic.
+- A negative zap on a powered rail leaves a brown-out. The supply's recovery fires the clamp as a fast power-up does, and the rail is back within 1 % of VDD 4.3 to 7.9 us after the zap at slow_cold, tt and fast_hot, and longer than 7.9 us at fast_cold (datasheet).
+- A powered zap too small to set the hold is regulated a PMOS threshold above the settled rail and creeps up while it lasts. At the five corners the highest rail seen was 4.89 V, at 700 V and slow_cold, on scratch runs of the schematic. With slow transistors at 3.3 or 3.6 V, or typical ones at 3.6 V, it passes 5.0 V (scratch copies of hbm_powered at 500 V on the drawn cells).
 - The hbm_powered bench is not a latch-up test, since ngspice has no parasitic thyristor.
 - EN edges are hard for the simulator. Every bench runs with KLU and a truncation error tolerance of 1, without which enable_toggle stopped at EN's rising edge at some corners once the cells were extracted. It runs at the five corners and the five crossings of their ranges.
 - After a power-down with EN released, EN starts the next zap about 0.5 V below VSS and lags the rail by up to 0.93 V. The rail then peaks a few millivolts above the plain zap.
